@@ -1,0 +1,37 @@
+# Fogwend build: leaf netlists, logic for d_cosim, Python environment
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+PYTHON ?= .venv/bin/python
+BUILD := build
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
+
+.PHONY: all netlists rtl venv test clean
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and parallel runs need the undo buffer in memory
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt" >&2; rm -f $@; exit 1; }
+
+include rtl/rtl.mk
+
+venv: .venv/.done
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: all venv
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

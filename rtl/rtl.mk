@@ -1,0 +1,2 @@
+# Calibration logic for d_cosim (filled in with the controller)
+rtl:
