@@ -1,0 +1,28 @@
+`timescale 1ns / 1ps
+
+// Calibration controller packed into one input and one output vector for d_cosim
+module fogwend_cal_cosim (
+  input  logic [2:0]  din,
+  output logic [12:0] dout
+);
+
+  logic [4:0] code1;
+  logic [4:0] code2;
+  logic       sel;
+  logic       half;
+  logic       ready;
+
+  fogwend_cal core (
+    .clk   (din[0]),
+    .en    (din[1]),
+    .cmp   (din[2]),
+    .code1 (code1),
+    .code2 (code2),
+    .sel   (sel),
+    .half  (half),
+    .ready (ready)
+  );
+
+  assign dout = {ready, half, sel, code2, code1};
+
+endmodule
