@@ -53,11 +53,12 @@ def read_inoise(path):
     return frequency, inoise
 
 
-def noise_factor(inoise, rs, temp_celsius):
+def noise_factor(inoise, rs, temp_celsius, source_in_data=True):
     """ngspice gives the source resistor 4kT*RS of noise at the simulation temperature.
-    The noise figure wants the source at T0, so that part is taken out and put back at T0."""
+    The noise figure wants the source at T0, so that part is taken out and put back at T0.
+    An S-parameter port's own resistance is noiseless, and then there is nothing to take out."""
     temperature = temp_celsius + zero_Celsius
-    source = 4 * Boltzmann * temperature * rs
+    source = 4 * Boltzmann * temperature * rs if source_in_data else 0.0
     return 1 + (inoise ** 2 - source) / (4 * Boltzmann * T0 * rs)
 
 
@@ -70,6 +71,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, required=True, metavar="CELSIUS", help="simulation temperature")
     parser.add_argument("--fmin", type=float, required=True, metavar="HZ")
     parser.add_argument("--fmax", type=float, required=True, metavar="HZ")
+    parser.add_argument("--noiseless-source", action="store_true",
+                        help="the source was a noiseless port resistance, so the data holds no source noise")
     parser.add_argument("--at", type=float, metavar="HZ", help="also print nf_at_db, interpolated at this frequency")
     parser.add_argument("--prefix", metavar="NAME", help="prepended to every result name with '_'")
     args = parser.parse_args(argv)
@@ -84,7 +87,7 @@ def main(argv=None):
         raise MeasurementError(f"need 0 <= fmin <= fmax, got {args.fmin:.6g} and {args.fmax:.6g}")
 
     frequency, inoise = read_inoise(args.file)
-    factor = noise_factor(inoise, args.rs, args.temp)
+    factor = noise_factor(inoise, args.rs, args.temp, not args.noiseless_source)
     if np.any(factor < F_FLOOR):
         low = frequency[factor < F_FLOOR][0]
         raise MeasurementError(

@@ -68,6 +68,15 @@ def test_source_is_referred_to_t0():
     assert step > 0.5
 
 
+def test_noiseless_port_source():
+    measured = figures("atten6_port_85c.noise", 85, "--noiseless-source")
+    assert measured["nf_max_db"] == pytest.approx(matched_pad_db(85), abs=TOLERANCE_DB)
+    # without the flag, source noise that is not in the data is taken out
+    kelvin = 85 + 273.15
+    short = 10 * math.log10(1 + (LOSS - 2) * kelvin / T0)
+    assert figures("atten6_port_85c.noise", 85)["nf_max_db"] == pytest.approx(short, abs=TOLERANCE_DB)
+
+
 def test_loss_equals_noise_figure_at_t0():
     measured = figures("atten6_t0.noise", T0 - 273.15)
     assert measured["nf_max_db"] == pytest.approx(10 * math.log10(LOSS), abs=TOLERANCE_DB)

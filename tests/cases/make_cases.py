@@ -167,16 +167,20 @@ NOISE_CASES = {
     "atten6_t0": (290 - 273.15, None),
     "atten6_shunt_c_27c": (27.0, f"c_in a 0 {NOISE_C:g}"),
     "atten6_shunt_l_27c": (27.0, f"l_in a 0 {NOISE_L:g}"),
+    "atten6_port_85c": (85.0, None),
 }
+
+# driven by an S-parameter port, whose 50 ohm is noiseless
+PORT_CASES = {"atten6_port_85c"}
 
 
 def noise_deck(name, output):
     temperature, input_element = NOISE_CASES[name]
-    lines = [
-        f"* Noise case {name}, written by {WRITER}",
-        "vin in 0 dc 0 ac 1",
-        f"r_source in a {NOISE_RS:g}",
-    ]
+    lines = [f"* Noise case {name}, written by {WRITER}"]
+    if name in PORT_CASES:
+        lines.append(f"vin a 0 dc 0 ac 1 portnum 1 z0 {NOISE_RS:g}")
+    else:
+        lines += ["vin in 0 dc 0 ac 1", f"r_source in a {NOISE_RS:g}"]
     if input_element:
         lines.append(input_element)
     lines += pad_lines(NOISE_RS, 6, "a", "out")
