@@ -233,6 +233,37 @@ def broken_noise(text):
     }
 
 
+# S-parameter case: 20 ohm series, 1 pF shunt and a 10 mS VCCS, ports of 50 and 100 ohm
+SP_R, SP_C, SP_GM = 20.0, 1e-12, 10e-3
+
+SP_DECK = f"""* S-parameter case, written by {WRITER}
+v1 a 0 dc 0 ac 1 portnum 1 z0 50
+r1 a b {SP_R:g}
+c1 b 0 {SP_C:g}
+g1 0 b a 0 {SP_GM:g}
+v2 b 0 dc 0 portnum 2 z0 100
+.control
+set num_threads=1
+sp lin 5 1e9 5e9
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata ports_50_100.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end
+"""
+
+
+def run_sp(folder):
+    deck = folder / "ports.cir"
+    deck.write_text(SP_DECK)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    output = folder / "ports_50_100.dat"
+    if result.returncode != 0 or not output.is_file():
+        raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout}{result.stderr}")
+    return output.read_text()
+
+
 def main():
     if shutil.which("ngspice") is None:
         sys.exit("make_cases: ngspice is not on PATH")
@@ -244,6 +275,7 @@ def main():
 
     with tempfile.TemporaryDirectory(prefix="fogwend_cases_") as folder:
         outputs = {name: run_noise(name, Path(folder)) for name in NOISE_CASES}
+        (CASES / "ports_50_100.dat").write_text(run_sp(Path(folder)))
     for name, text in outputs.items():
         (CASES / f"{name}.noise").write_text(text)
     for file_name, text in broken_noise(outputs["atten6_27c"]).items():
