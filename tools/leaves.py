@@ -98,13 +98,13 @@ def bias_replica():
     sheet.ports([("VDDH", "inout"), ("VSS", "inout"), ("IDAC", "in"), ("VB", "out"),
                  ("RTAIL", "out"), ("PG", "out")])
 
-    sheet.mos("hv_nmos", "MNDIODE", "IDAC", "IDAC", "VSS", "VSS", "10e-6", "1e-6",
+    sheet.mos("hv_nmos", "MNDIODE", "IDAC", "IDAC", "VSS", "VSS", "40e-6", "1e-6",
               note="Takes the DAC current near 0.55 V, so the DAC keeps 0.5 V of headroom")
-    sheet.mos("hv_nmos", "MNMIRROR", "PG", "IDAC", "VSS", "VSS", "10e-6", "1e-6", m=4,
+    sheet.mos("hv_nmos", "MNMIRROR", "PG", "IDAC", "VSS", "VSS", "40e-6", "1e-6", m=4,
               note="Gain 4: 400 uA in the PMOS diode keeps its pole under 2 ns")
-    sheet.mos("hv_pmos", "MPDIODE", "PG", "PG", "VDDH", "VDDH", "20e-6", "0.5e-6", m=4,
+    sheet.mos("hv_pmos", "MPDIODE", "PG", "PG", "VDDH", "VDDH", "40e-6", "0.5e-6", m=4,
               note="100 uA per unit, about 0.35 V of overdrive")
-    sheet.mos("hv_pmos", "MPOUT", "VB", "PG", "VDDH", "VDDH", "20e-6", "0.5e-6", m=40,
+    sheet.mos("hv_pmos", "MPOUT", "VB", "PG", "VDDH", "VDDH", "40e-6", "0.5e-6", m=40,
               note="4 mA into the replica. Keeps more than 1 V across it at VDDH 2.375 V")
 
     for index in range(1, 5):
@@ -122,7 +122,7 @@ def cascode_bias():
     sheet = Sheet("Cascode base: tap of VDDH above two diodes, fed only while stage 2 is biased")
     sheet.ports([("VDDH", "inout"), ("VSS", "inout"), ("PG", "in"), ("VCAS", "out")])
 
-    sheet.mos("hv_pmos", "MSWITCH", "TOP", "PG", "VDDH", "VDDH", "20e-6", "0.5e-6", m=10,
+    sheet.mos("hv_pmos", "MSWITCH", "TOP", "PG", "VDDH", "VDDH", "40e-6", "0.5e-6", m=10,
               note="Ten mirror units for 0.2 mA, deep in triode. Off with no bias, so VCAS collapses")
     sheet.rppd("RTOP", "TOP", "VCAS", "1e-6", "4.0e-6",
                note="RTOP and RBOTTOM put VCAS at 2 VBE plus 0.7 of the rest of VDDH")

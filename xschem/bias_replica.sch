@@ -12,25 +12,25 @@ C {ipin.sym} -400 -220 0 0 {name=p3 lab=IDAC}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=VB}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=RTAIL}
 C {opin.sym} -400 -100 0 0 {name=p6 lab=PG}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNDIODE w=10e-6 l=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNDIODE w=40e-6 l=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=p7 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} -20 0 0 0 {name=p8 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 20 30 0 0 {name=p9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=p10 sig_type=std_logic lab=VSS}
 T {Takes the DAC current near 0.55 V, so the DAC keeps 0.5 V of headroom} 60 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNMIRROR w=10e-6 l=1e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MNMIRROR w=40e-6 l=1e-6 ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=p11 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 580 0 0 0 {name=p12 sig_type=std_logic lab=IDAC}
 C {lab_pin.sym} 620 30 0 0 {name=p13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=p14 sig_type=std_logic lab=VSS}
 T {Gain 4: 400 uA in the PMOS diode keeps its pole under 2 ns} 660 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPDIODE w=20e-6 l=0.5e-6 ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPDIODE w=40e-6 l=0.5e-6 ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 0 {name=p15 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1180 0 0 0 {name=p16 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1220 -30 0 0 {name=p17 sig_type=std_logic lab=VDDH}
 C {lab_pin.sym} 1220 0 0 0 {name=p18 sig_type=std_logic lab=VDDH}
 T {100 uA per unit, about 0.35 V of overdrive} 1260 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPOUT w=20e-6 l=0.5e-6 ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPOUT w=40e-6 l=0.5e-6 ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=p19 sig_type=std_logic lab=VB}
 C {lab_pin.sym} -20 200 0 0 {name=p20 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 170 0 0 {name=p21 sig_type=std_logic lab=VDDH}

@@ -10,7 +10,7 @@ C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDDH}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=PG}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=VCAS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MSWITCH w=20e-6 l=0.5e-6 ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MSWITCH w=40e-6 l=0.5e-6 ng=1 m=10 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=p5 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -20 0 0 0 {name=p6 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -30 0 0 {name=p7 sig_type=std_logic lab=VDDH}
