@@ -6,6 +6,8 @@
 + D1N0 D1N1 D1N2 D1N3 D1N4 H1N D2N0 D2N1 D2N2 D2N3 D2N4 H2N RT1 RT2
 
 * input match and balun
+* 118 fF shunt C and 95.6 pH base coils centre the match near 84 GHz, 2 % above the band's middle,
+* so that the slow corners still hold S11
 XCIN RFIN VSS cap_cmim w=8.82e-6 l=8.82e-6 m=1
 XBALUN RFIN S1P BCT1 S1N VSS fw_balun lp=30p ls=30p k=0.81 q=12 cp=3f
 XLBP S1P B1P VSS fw_coil l=95.6p q=15 cp=2f
@@ -13,18 +15,22 @@ XLBN S1N B1N VSS fw_coil l=95.6p q=15 cp=2f
 
 * input stage
 XSTAGE1 B1P B1N C1P C1N E1P E1N T1 BCT1 VB1 VSS lna_stage1
+* 2.4 pH of emitter line, the least that routing to the tail allows
 XLE1P E1P T1 VSS fw_coil l=2.4p q=15 cp=0.5f
 XLE1N E1N T1 VSS fw_coil l=2.4p q=15 cp=0.5f
 
 * interstage transformer, primary fed from VDD
+* 176 pH against the stage-1 collector, 116 pH against the cascode input, tuned about 3 GHz above stage 1
 XINTER C1P VDD C1N B2P BCT2 B2N VSS fw_xfmr lp=176p ls=116p k=0.8 q=15 cp=4f cps=4f
 
 * cascode stage
 XSTAGE2 B2P B2N C2P C2N E2P E2N T2 BCT2 VB2 VCAS VSS lna_stage2
+* 14.1 pH degeneration moves the cascode's noise match and input toward the interstage optimum
 XLE2P E2P T2 VSS fw_coil l=14.1p q=15 cp=1f
 XLE2N E2N T2 VSS fw_coil l=14.1p q=15 cp=1f
 
 * output transformer, primary fed from VDDH, secondary center tap grounded
+* 244 pH to 34.7 pH brings the cascode collectors down to the 100 ohm load
 XOUT C2P VDDH C2N RFOUTP VSS RFOUTN VSS fw_xfmr lp=244p ls=34.7p k=0.8 q=15 cp=4f cps=4f
 
 * bias: DACs, replicas, cascode base

@@ -36,6 +36,20 @@ def tail(sheet, name, node, units, note):
     sheet.rppd(name, node, "VSS", "2e-6", "4.4e-6", m=units, note=note)
 
 
+def tail_base_and_loads(sheet, inner_loads=()):
+    tail(sheet, "RTAIL", "TAIL", 16,
+         "Tail: 16 units of 606 ohm, 300 mV at 8 mA. Same unit as the replica tail")
+    sheet.rppd("RBASE", "VB", "BCT", "4e-6", "1.2e-6",
+               note="About 95 ohm. Base current drops under 2 mV and it damps the common mode")
+
+    cap(sheet, "CWBP", "BP", "VSS", WIRE_BASE, "Wire loads, estimated from the floor plan")
+    cap(sheet, "CWBN", "BN", "VSS", WIRE_BASE)
+    for node in inner_loads:
+        cap(sheet, f"CW{node}", node, "VSS", 2.0)
+    cap(sheet, "CWCP", "CP", "VSS", WIRE_COLLECTOR)
+    cap(sheet, "CWCN", "CN", "VSS", WIRE_COLLECTOR)
+
+
 def lna_stage1():
     sheet = Sheet("Input stage: neutralized common-emitter pair")
     sheet.ports([("BP", "in"), ("BN", "in"), ("CP", "inout"), ("CN", "inout"),
@@ -49,15 +63,7 @@ def lna_stage1():
         "Cross-coupled neutralization, about C_bc of four instances plus the base routing")
     cap(sheet, "CNEUTN", "CN", "BP", NEUTRAL_1)
 
-    tail(sheet, "RTAIL", "TAIL", 16,
-         "Tail: 16 units of 606 ohm, 300 mV at 8 mA. Same unit as the replica tail")
-    sheet.rppd("RBASE", "VB", "BCT", "4e-6", "1.2e-6",
-               note="About 95 ohm. Base current drops under 2 mV and it damps the common mode")
-
-    cap(sheet, "CWBP", "BP", "VSS", WIRE_BASE, "Wire loads, estimated from the floor plan")
-    cap(sheet, "CWBN", "BN", "VSS", WIRE_BASE)
-    cap(sheet, "CWCP", "CP", "VSS", WIRE_COLLECTOR)
-    cap(sheet, "CWCN", "CN", "VSS", WIRE_COLLECTOR)
+    tail_base_and_loads(sheet)
     return sheet
 
 
@@ -80,16 +86,7 @@ def lna_stage2():
         cap(sheet, f"CCAS{index}", "VCAS", "VSS", 1000.0,
             "Cascode base decoupling, 2 pF in two plates next to each side" if index == 1 else None)
 
-    tail(sheet, "RTAIL", "TAIL", 16, "Tail: 300 mV at 8 mA, same unit as the replica")
-    sheet.rppd("RBASE", "VB", "BCT", "4e-6", "1.2e-6",
-               note="About 95 ohm, under 2 mV of base-current drop")
-
-    cap(sheet, "CWBP", "BP", "VSS", WIRE_BASE, "Wire loads, estimated from the floor plan")
-    cap(sheet, "CWBN", "BN", "VSS", WIRE_BASE)
-    cap(sheet, "CWXP", "XP", "VSS", 2.0)
-    cap(sheet, "CWXN", "XN", "VSS", 2.0)
-    cap(sheet, "CWCP", "CP", "VSS", WIRE_COLLECTOR)
-    cap(sheet, "CWCN", "CN", "VSS", WIRE_COLLECTOR)
+    tail_base_and_loads(sheet, ("XP", "XN"))
     return sheet
 
 

@@ -118,11 +118,11 @@ C {lab_pin.sym} 600 1230 0 0 {name=p83 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RTAIL w=2e-6 l=4.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=16}
 C {lab_pin.sym} 1200 1170 0 0 {name=p84 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1200 1230 0 0 {name=p85 sig_type=std_logic lab=VSS}
-T {Tail: 300 mV at 8 mA, same unit as the replica} 1260 1140 0 0 0.25 0.25 {}
+T {Tail: 16 units of 606 ohm, 300 mV at 8 mA. Same unit as the replica tail} 1260 1140 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=RBASE w=4e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=p86 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 0 1430 0 0 {name=p87 sig_type=std_logic lab=BCT}
-T {About 95 ohm, under 2 mV of base-current drop} 60 1340 0 0 0.25 0.25 {}
+T {About 95 ohm. Base current drops under 2 mV and it damps the common mode} 60 1340 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1400 0 0 {name=CWBP model=cap_cmim w=1.36e-6 l=1.36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1370 0 0 {name=p88 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 600 1430 0 0 {name=p89 sig_type=std_logic lab=VSS}
