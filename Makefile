@@ -1,4 +1,4 @@
-# Fogwend build: leaf netlists, logic for d_cosim, Python environment
+# Fogwend build: leaf netlists, logic for d_cosim, Python environment for the bench scripts
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlists rtl venv test clean
-all: netlists rtl
+all: netlists rtl venv
 
 netlists: $(NETLISTS)
 
@@ -30,7 +30,7 @@ venv: .venv/.done
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: all venv
+test: all
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -19,3 +19,17 @@ Noiseless ports
 Trim loop in the control language
    Vectors vanish with the plot that made them, and ``{$var}`` is not expanded inside an ``if``
    expression. The bench keeps levels and codes as variables and tests a difference vector.
+
+Cascode start-up at slow_cold
+   The first chip bench run stopped at slow_cold 25 ns after the supply ramp with "timestep too
+   small" in a stage-2 common-emitter device. VCAS came from a stack fed through a PMOS switch on
+   the stage-2 mirror gate, so it reached only 0.67 V while VB2 was already at 0.95 V. The
+   common-emitter collector sat at 16 mV, deep in saturation, and the cascode device held 2.36 V.
+   The switch is gone. VCAS is now a divider of VDDH over two diodes that is always present, and a
+   10 kohm rppd holds each replica base node low, so an unbiased stage has a defined base instead
+   of an open one (chip bench, slow_cold).
+
+Control language in the chip bench
+   In ngspice's control language ``>`` is an output redirect, so the code read-back compares with
+   ``gt``. Netlist parameters are not visible there either, and the bench exports the times it
+   needs with ``.csparam``.

@@ -93,7 +93,7 @@ def lna_stage2():
 def bias_replica():
     sheet = Sheet("Replica bias: DAC current turned around on VDDH into four diode instances")
     sheet.ports([("VDDH", "inout"), ("VSS", "inout"), ("IDAC", "in"), ("VB", "out"),
-                 ("RTAIL", "out"), ("PG", "out")])
+                 ("RTAIL", "out")])
 
     sheet.mos("hv_nmos", "MNDIODE", "IDAC", "IDAC", "VSS", "VSS", "40e-6", "1e-6",
               note="Takes the DAC current near 0.55 V, so the DAC keeps 0.5 V of headroom")
@@ -109,6 +109,10 @@ def bias_replica():
                   "Half of the pair: four Nx=1 instances at 1 mA" if index == 1 else None)
     tail(sheet, "RREP", "RTAIL", 8, "8 units, twice the pair's tail: 300 mV at 4 mA")
 
+    sheet.rppd("RHOLD", "VB", "VSS", "1e-6", "38e-6",
+               note="About 10 kohm. Holds the stage bases low with no bias, so no device sees an "
+                    "open base. Its 2 % of the replica current is inside the trim")
+
     for index in (1, 2):
         cap(sheet, f"CVB{index}", "VB", "VSS", 1500.0,
             "Base node decoupling, 3 pF in two plates" if index == 1 else None)
@@ -116,13 +120,12 @@ def bias_replica():
 
 
 def cascode_bias():
-    sheet = Sheet("Cascode base: tap of VDDH above two diodes, fed only while stage 2 is biased")
-    sheet.ports([("VDDH", "inout"), ("VSS", "inout"), ("PG", "in"), ("VCAS", "out")])
+    sheet = Sheet("Cascode base: tap of VDDH above two diodes, present whenever VDDH is")
+    sheet.ports([("VDDH", "inout"), ("VSS", "inout"), ("VCAS", "out")])
 
-    sheet.mos("hv_pmos", "MSWITCH", "TOP", "PG", "VDDH", "VDDH", "40e-6", "0.5e-6", m=10,
-              note="Ten mirror units for 0.2 mA, deep in triode. Off with no bias, so VCAS collapses")
-    sheet.rppd("RTOP", "TOP", "VCAS", "1e-6", "4.0e-6",
-               note="RTOP and RBOTTOM put VCAS at 2 VBE plus 0.7 of the rest of VDDH")
+    sheet.rppd("RTOP", "VDDH", "VCAS", "1e-6", "4.0e-6",
+               note="RTOP and RBOTTOM put VCAS at 2 VBE plus 0.7 of the rest of VDDH. No switch, "
+                    "so VCAS rises with VDDH and the cascode never waits for the bias")
     sheet.rppd("RBOTTOM", "VCAS", "D2", "1e-6", "9.4e-6")
     sheet.npn("QD2", "D2", "D2", "D1", "Two VBE at the bottom track the cascode's own VBE")
     sheet.npn("QD1", "D1", "D1", "VSS")
