@@ -60,6 +60,8 @@ print q_pos_frac_cm_low q_neg_frac_cm_low
 
 * decision time of the first +2.4 mV strobe, CLK at half supply to Q at half supply
 let vhalf = vdd_read / 2
+* a comparator that never decides keeps 1 us here, so its q figures still print and fail
+let t_decide = 1e-6
 meas tran t_decide trig v(clk) val=$&vhalf td=290n rise=1 targ v(q) val=$&vhalf td=290n rise=1
 let t_decide_ns = t_decide * 1e9
 print t_decide_ns
