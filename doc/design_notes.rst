@@ -33,3 +33,9 @@ Control language in the chip bench
    In ngspice's control language ``>`` is an output redirect, so the code read-back compares with
    ``gt``. Netlist parameters are not visible there either, and the bench exports the times it
    needs with ``.csparam``.
+
+Common-mode figure blind at DC
+   A first form of the common-mode figure looked only at crossings of the susceptance inside the
+   band. A negative conductance planted at the stage-1 bases made a mode that grows without
+   ringing, and that figure still read +99 mS. The sweep now starts at 1 MHz and counts the DC end
+   as a crossing, and the planted case reads -10.7 mS (cmstab bench, typ, with a patched copy).

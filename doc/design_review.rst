@@ -60,8 +60,10 @@ covers it and where it stands now.
    * - R2
      - Differential k cannot show a common-mode oscillation of the neutralized stages.
      - Base center taps see 95 ohm of rppd, not a capacitor, to damp the common mode.
-     - common-mode stability figure at codes 0 and 31.
-     - Figure not built yet (listed).
+     - cmstab bench: common-mode admittance at both stages' bases and the stage-2 collectors, codes 0 and 31.
+     - Stable at every corner: at least 4.8 mS of conductance at every resonance, DC end included
+       (schematic). The devices alone show about -12 ohm each at 83.5 GHz, far from the -85 ohm
+       estimate, because the tail is mostly resistive.
    * - R3
      - VCAS fed through a switch on the stage-2 mirror gate collapses without bias, so with IREF
        absent the cascode device sees 1.95 V at typ. The same switch lags the bias at power-up. At

@@ -37,14 +37,20 @@ the whole circuit in one transient with the calibration logic in d_cosim. The rf
 | NF, 81 to 86 GHz, dB | 5.5 | 5.9 | 7.6 (unmet) | 4.3 | 5.6 | at most 7.5 | rf |
 | Rollett k, 1 to 200 GHz, codes 0 and 31 | 19.4 | 21.1 | 30.8 | 12.2 | 15.8 | above 1 | rf |
 | Determinant, same sweep | 0.94 | 0.93 | 0.93 | 0.94 | 0.94 | below 1 | rf |
+| Common-mode conductance at resonance, stage-1 bases, stage-2 bases, stage-2 collectors, mS | 5.3, 5.3, 6.3 | 4.9, 4.9, 7.5 | 4.9, 4.9, 8.3 | 5.8, 5.9, 4.8 | 5.7, 5.8, 5.2 | above 0 (own rows) | cmstab |
 
 In the 16-sample mismatch run at typ (`signoff sim signoff/fogwend.toml chip --corner typ`) the
 worst trimmed errors are 4.6 % for stage 1 and 4.5 % for stage 2, against 6 %. The device bench gives
 U of 13.7 dB at typ and 10.8 dB at slow_hot, and NFmin of 2.4 dB and 3.5 dB, for four Nx=1 instances
 at 4 mA. The strongarm bench decides +2.4 mV and -2.4 mV correctly at every corner.
 
-The model, the logic's sign-off benches, the common-mode stability figure, the layout and the
-datasheet are not built yet. Every row that is not met, and every part not built, is listed in
+The cmstab bench drives both sides of a plane with equal currents and takes the least real part of
+the common-mode admittance where its imaginary part crosses zero, DC included (`signoff sim
+signoff/fogwend.toml cmstab --corner CORNER`, codes 0 and 31). A positive figure means no
+common-mode resonance seen there can start by itself. The 95 ohm centre-tap base resistors give most
+of the margin.
+
+The model, the logic's sign-off benches, the layout and the datasheet are not built yet. Every row that is not met, and every part not built, is listed in
 `signoff/pending`.
 
 ## Commands
