@@ -3,7 +3,7 @@
 .options method=gear reltol=1e-4
 
 * timing
-* CLK rises at 25 ns + k 50 ns. EN rises mid-cycle, 300 ns after supplies and IREF have settled.
+* CLK rises at 25 ns + k 50 ns. EN rises mid-cycle, 400 ns after the supply and IREF ramps end.
 .param tramp=100n
 .param ten=500n
 .param ttone=1800n
