@@ -1,34 +1,10 @@
 * Fogwend common-mode stability: driving-point admittance at both stages' bases, codes 0 and 31
-.include $ROOT/spice/fogwend_lna.spice
+.include $ROOT/benches/lna_fixture.spice
 .options method=gear reltol=1e-4
-
-* supplies and reference current drawn out of the pin
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
-vss vss 0 0
-iref iref 0 100u
-xref iref vref vdd vss iref_dist
 
 * terminations
 rin rfin 0 50
 rout rfoutp rfoutn 100
-
-* DAC inputs, active low, half units off
-vd1n0 d1n0 0 {vdd}
-vd1n1 d1n1 0 {vdd}
-vd1n2 d1n2 0 {vdd}
-vd1n3 d1n3 0 {vdd}
-vd1n4 d1n4 0 {vdd}
-vh1n h1n 0 {vdd}
-vd2n0 d2n0 0 {vdd}
-vd2n1 d2n1 0 {vdd}
-vd2n2 d2n2 0 {vdd}
-vd2n3 d2n3 0 {vdd}
-vd2n4 d2n4 0 {vdd}
-vh2n h2n 0 {vdd}
-
-xlna rfin rfoutp rfoutn vdd vddh vss iref d1n0 d1n1 d1n2 d1n3 d1n4 h1n
-+ d2n0 d2n1 d2n2 d2n3 d2n4 h2n rt1 rt2 fogwend_lna
 
 * common-mode probes at both stages' bases and the stage-2 collectors, driven one plane at a time
 i1p 0 xlna.b1p dc 0 ac 0

@@ -1,34 +1,10 @@
 * Fogwend RF: bias trim by bit search, then noise and S-parameters
-.include $ROOT/spice/fogwend_lna.spice
+.include $ROOT/benches/lna_fixture.spice
 .options method=gear reltol=1e-4
-
-* supplies and reference current drawn out of the pin
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
-vss vss 0 0
-iref iref 0 100u
-xref iref vref vdd vss iref_dist
 
 * S-parameter ports: 50 ohm at RFIN, 100 ohm across the outputs. Their resistances are noiseless
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfoutp rfoutn dc 0 portnum 2 z0 100
-
-* DAC inputs, active low, start at code 16 with the half units off
-vd1n0 d1n0 0 {vdd}
-vd1n1 d1n1 0 {vdd}
-vd1n2 d1n2 0 {vdd}
-vd1n3 d1n3 0 {vdd}
-vd1n4 d1n4 0 0
-vh1n h1n 0 {vdd}
-vd2n0 d2n0 0 {vdd}
-vd2n1 d2n1 0 {vdd}
-vd2n2 d2n2 0 {vdd}
-vd2n3 d2n3 0 {vdd}
-vd2n4 d2n4 0 0
-vh2n h2n 0 {vdd}
-
-xlna rfin rfoutp rfoutn vdd vddh vss iref d1n0 d1n1 d1n2 d1n3 d1n4 h1n
-+ d2n0 d2n1 d2n2 d2n3 d2n4 h2n rt1 rt2 fogwend_lna
 
 .control
 set num_threads=1

@@ -16,6 +16,8 @@ XMUX RT1 RT2 VREF SEL SELB VDD VSS CMPP CMPN cmp_mux
 XCMP VDD VSS CLKI CMPP CMPN Q QB strongarm
 
 * input cells
+* buf_2 on CLK: it drives the comparator's clock inverter with sharp edges, since the strobe
+* starts each decision. The other inputs and every driver below see only a few gates, so size 1.
 XBUFCLK CLKI CLK VDD VSS sg13g2_buf_2
 XBUFEN ENI EN VDD VSS sg13g2_buf_1
 XBUFQ QI Q VDD VSS sg13g2_buf_1
