@@ -69,7 +69,7 @@ Run the tests (the measurement scripts and the calibration logic):
     make test
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run signoff/fogwend.toml`.
-On a clean clone with 8 cores the whole run took 296 s, with the chip bench at five corners and in
+On a clean clone with 8 cores the whole run took 270 s, with the chip bench at five corners and in
 16 mismatch samples at typ.
 
 ## Layout of the repository
