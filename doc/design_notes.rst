@@ -39,3 +39,36 @@ Common-mode figure blind at DC
    band. A negative conductance planted at the stage-1 bases made a mode that grows without
    ringing, and that figure still read +99 mS. The sweep now starts at 1 MHz and counts the DC end
    as a crossing, and the planted case reads -10.7 mS (cmstab bench, typ, with a patched copy).
+
+Input match loses too much in the balun
+   The first match put 118 fF at the balun's primary and 95.6 pH coils in series with the bases.
+   It missed nf at slow_hot (7.56 dB) and s11 at fast_cold (-7.76 dB) in the rf bench, and no
+   setting of its three parts met both. Sweeping the primary capacitor over 90 to 140 fF, the base
+   coils over 80 to 110 pH and the stage-1 emitter coil over 2.4 to 6 pH (copies of the rf bench
+   deck at the five corners, not kept) gave at best 7.24 dB at slow_hot, and there S11 was -5.4 dB.
+   Making the balun lossless in a copy of the deck took 1.5 dB off the typical NF, against the
+   0.89 dB floor of a k 0.81, Q 12 transformer. The primary capacitor alone resonates the balun's
+   magnetizing inductance, so the primary carries about three times the port current.
+
+   We added 62 fF across the secondary and cut the primary capacitor to 50 fF and the base coils to
+   50 pH. The two capacitors share the magnetizing current between the windings, and the shorter
+   base coils lose less. In the rf bench NF is 4.84 dB at typ and 6.13 dB at slow_hot, and S11 is
+   at most -13.3 dB at every corner (schematic). A third sweep over the secondary capacitor (20 to
+   80 fF), the primary capacitor (40 to 118 fF) and the base coils (45 to 85 pH) chose the point
+   with the most margin on both rows.
+
+Output tank too sharp for S22
+   The output transformer resonated with the cascode collectors near 100 GHz, and the cascode's
+   high output resistance left S22 at -0.4 to -1.2 dB in the band. A 1 kohm rppd across the
+   collectors sets the tank's Q, and the primary went from 244 pH to 340 pH with the secondary at
+   65 pH to bring the resonance into the band. S22 is now at most -9.7 dB at every corner, and the
+   gain rose 2.5 dB at typ (rf bench, schematic).
+
+Thermal NaN at the first operating point
+   Every rf run prints "The temperature limiting function received NaN" once, before ngspice's gmin
+   stepping. It comes from the npn13G2 VBIC model. With the HBTs swapped for a plain Gummel-Poon
+   card the message goes away, and it stays with any one group of HBTs left on VBIC (either stage,
+   the replicas or the cascode diodes) or with self-heating off (selft=0). It is the first Newton
+   steps from the all-zero start, not one device. The final operating point has every thermal node
+   finite, and the rf bench now prints the largest rise (hbt_rise_max_k, 13.0 K at typ) as a row,
+   computed so that a NaN node would carry through and fail it.

@@ -6,12 +6,13 @@
 + D1N0 D1N1 D1N2 D1N3 D1N4 H1N D2N0 D2N1 D2N2 D2N3 D2N4 H2N RT1 RT2
 
 * input match and balun
-* 118 fF shunt C and 95.6 pH base coils centre the match near 84 GHz, 2 % above the band's middle,
-* so that the slow corners still hold S11
-XCIN RFIN VSS cap_cmim w=8.82e-6 l=8.82e-6 m=1
+* 50 fF at the primary and 62 fF across the secondary split the balun's magnetizing current between
+* both windings, so its Q-12 loss stays near the floor, and 50 pH base coils finish the noise match
+XCIN RFIN VSS cap_cmim w=5.72e-6 l=5.72e-6 m=1
 XBALUN RFIN S1P BCT1 S1N VSS fw_balun lp=30p ls=30p k=0.81 q=12 cp=3f
-XLBP S1P B1P VSS fw_coil l=95.6p q=15 cp=2f
-XLBN S1N B1N VSS fw_coil l=95.6p q=15 cp=2f
+XCSEC S1P S1N cap_cmim w=6.38e-6 l=6.38e-6 m=1
+XLBP S1P B1P VSS fw_coil l=50p q=15 cp=2f
+XLBN S1N B1N VSS fw_coil l=50p q=15 cp=2f
 
 * input stage
 XSTAGE1 B1P B1N C1P C1N E1P E1N T1 BCT1 VB1 VSS lna_stage1
@@ -30,8 +31,10 @@ XLE2P E2P T2 VSS fw_coil l=14.1p q=15 cp=1f
 XLE2N E2N T2 VSS fw_coil l=14.1p q=15 cp=1f
 
 * output transformer, primary fed from VDDH, secondary center tap grounded
-* 244 pH to 34.7 pH brings the cascode collectors down to the 100 ohm load
-XOUT C2P VDDH C2N RFOUTP VSS RFOUTN VSS fw_xfmr lp=244p ls=34.7p k=0.8 q=15 cp=4f cps=4f
+* 340 pH to 65 pH brings the cascode collectors down to the 100 ohm load; the 1 kohm across the
+* collectors sets the tank's Q, so S22 holds over the band and the corners
+XOUT C2P VDDH C2N RFOUTP VSS RFOUTN VSS fw_xfmr lp=340p ls=65p k=0.8 q=15 cp=4f cps=4f
+XRSHUNT C2P C2N VSS rppd w=2e-6 l=7.6e-6 m=1 b=0
 
 * bias: DACs, replicas, cascode base
 XDAC1 VDD VSS PBIAS D1N0 D1N1 D1N2 D1N3 D1N4 H1N IDAC1 idac5
