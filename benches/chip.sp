@@ -6,7 +6,12 @@
 * CLK rises at 25 ns + k 50 ns. EN rises mid-cycle, 400 ns after the supply and IREF ramps end.
 .param tramp=100n
 .param ten=500n
-.param ttone=1800n
+.param ttone={ten+1300n}
+* supply-order and IREF runs move these: VDD and IREF ramp starts, IREF level, start of the VCE window
+.param tvdd=0
+.param tiref=0
+.param irefdc=100u
+.param tvce={ten-300n}
 .param fin=83.5e9
 .param tslice={1/(24*fin)}
 .param deg15={3.14159265358979/12}
@@ -14,12 +19,12 @@
 .param atone=6.325m
 
 * supplies
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vdd vdd 0 pwl(0 0 {tramp} {vdd}) td={tvdd}
 vddh vddh 0 pwl(0 0 {tramp} {vddh})
 vss vss 0 0
 
 * reference current sink: 100 uA with 1 Mohm and 1 pF at the pin
-iref iref 0 pwl(0 0 {tramp} 100u)
+iref iref 0 pwl(0 0 {tiref+1p} 0 {tiref+tramp} {irefdc})
 rirefsink iref 0 1meg
 cirefpin iref 0 1p
 
@@ -79,6 +84,7 @@ xchip rfin rfoutp rfoutn vdd vddh vss iref clk en ready
 .tran 1n {ttone+1.2n} 0 1n
 .csparam ten={ten}
 .csparam ttone={ttone}
+.csparam tvce={tvce}
 .csparam fin={fin}
 
 .control
@@ -90,7 +96,6 @@ let vhalf = vdd_read / 2
 let target = 8m
 let t_code16 = ten - 100n
 let t_enable = ten - 10n
-let t_settled = ten - 300n
 let t_after_ready = ttone - 100n
 
 * enable to ready, in whole clock periods
@@ -136,8 +141,8 @@ echo "power_mw = $&power_mw"
 * cascode voltages: with EN low, during the search and after ready
 let vce_cb = max(v(xchip.xlna.c2p) - v(xchip.xlna.xstage2.xp), v(xchip.xlna.c2n) - v(xchip.xlna.xstage2.xn))
 let vce_ce = max(v(xchip.xlna.xstage2.xp) - v(xchip.xlna.e2p), v(xchip.xlna.xstage2.xn) - v(xchip.xlna.e2n))
-meas tran vce_cb_max_v max vce_cb from=$&t_settled to=$&ttone
-meas tran vce_ce_max_v max vce_ce from=$&t_settled to=$&ttone
+meas tran vce_cb_max_v max vce_cb from=$&tvce to=$&ttone
+meas tran vce_ce_max_v max vce_ce from=$&tvce to=$&ttone
 
 * tone at the fundamental, over 40 periods after 0.5 ns of settling
 * Both the source and the output are projected on the same cosine and sine, so the straight

@@ -70,7 +70,7 @@ echo "vref_mv = $&vref_mv"
 
 * self-heating at the trimmed point, kept as arithmetic so that a NaN thermal node carries through
 let rise_max = 0
-foreach dev xstage1.xqp1 xstage1.xqp2 xstage1.xqp3 xstage1.xqp4 xstage1.xqn1 xstage1.xqn2 xstage1.xqn3 xstage1.xqn4 xstage2.xqap1 xstage2.xqap2 xstage2.xqap3 xstage2.xqap4 xstage2.xqan1 xstage2.xqan2 xstage2.xqan3 xstage2.xqan4 xstage2.xqcp1 xstage2.xqcp2 xstage2.xqcp3 xstage2.xqcp4 xstage2.xqcn1 xstage2.xqcn2 xstage2.xqcn3 xstage2.xqcn4 xrep1.xqrep1 xrep1.xqrep2 xrep1.xqrep3 xrep1.xqrep4 xrep2.xqrep1 xrep2.xqrep2 xrep2.xqrep3 xrep2.xqrep4 xcas.xqd1 xcas.xqd2
+foreach dev xstage1.xqp1 xstage1.xqp2 xstage1.xqp3 xstage1.xqp4 xstage1.xqn1 xstage1.xqn2 xstage1.xqn3 xstage1.xqn4 xstage2.xqap1 xstage2.xqap2 xstage2.xqap3 xstage2.xqap4 xstage2.xqan1 xstage2.xqan2 xstage2.xqan3 xstage2.xqan4 xstage2.xqcp1 xstage2.xqcp2 xstage2.xqcp3 xstage2.xqcp4 xstage2.xqcn1 xstage2.xqcn2 xstage2.xqcn3 xstage2.xqcn4 xrep1.xqrep1 xrep1.xqrep2 xrep1.xqrep3 xrep1.xqrep4 xrep2.xqrep1 xrep2.xqrep2 xrep2.xqrep3 xrep2.xqrep4 xcas.xqd
   let rise = v(xlna.{$dev}.t)
   let rise_max = rise_max + (rise - rise_max) * (rise gt rise_max)
 end

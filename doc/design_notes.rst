@@ -72,3 +72,25 @@ Thermal NaN at the first operating point
    steps from the all-zero start, not one device. The final operating point has every thermal node
    finite, and the rf bench now prints the largest rise (hbt_rise_max_k, 13.0 K at typ) as a row,
    computed so that a NaN node would carry through and fail it.
+
+Cascode split without bias current
+   With VCAS from a fixed divider of VDDH, the node between the stage-2 devices rises as the stage
+   current falls, because the tail drop goes and the common-base VBE shrinks. At VDDH 2.625 V the
+   common-emitter device saw 1.98 V with IREF absent and stayed above 1.3 V up to IREF 40 uA while
+   already carrying current (first attempt, stress bench at typ). VCAS now sits on the stage-2
+   replica's base (cascode_bias): a diode above VB2, then 0.48 of the rest of VDDH. That keeps the
+   midpoint between the collector and the tail at every current. A 10 kohm divider drooped under
+   the cascode base current, and the common-base device reached 1.37 V at slow_hot with code 31
+   (second attempt). At about 3.5 kohm the search's ends hold both devices at 1.25 V or less at
+   every corner and VDDH 2.625 V (third attempt). The divider now feeds about 150 uA into the
+   replica, which the trim takes up (two codes lower at typ).
+
+   The IREF sweep and VDDH before VDD still read 1.318 to 1.320 V. Those states carry almost no
+   stage current, so the two VCEs sum to VDDH and one of them must be at least 1.3125 V at
+   2.625 V. The rows stay listed with this bound.
+
+StrongARM systematic offset
+   The offset bench finds 2.18 mV at typ with no mismatch (Q flips at IN1 2.18 mV above VREF). The
+   reference side is driven through 3 kohm of rppd string and the replica side through 76 ohm, so
+   the kickback onto the mux hold capacitors settles at different rates. The 16-sample run gives
+   a sigma of 3.55 mV and at most 7.3 mV, inside the 9 mV row, and the bias rows include it.

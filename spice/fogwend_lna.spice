@@ -41,6 +41,6 @@ XDAC1 VDD VSS PBIAS D1N0 D1N1 D1N2 D1N3 D1N4 H1N IDAC1 idac5
 XDAC2 VDD VSS PBIAS D2N0 D2N1 D2N2 D2N3 D2N4 H2N IDAC2 idac5
 XREP1 VDDH VSS IDAC1 VB1 RT1 bias_replica
 XREP2 VDDH VSS IDAC2 VB2 RT2 bias_replica
-XCAS VDDH VSS VCAS cascode_bias
+XCAS VDDH VSS VCAS VB2 cascode_bias
 
 .ends fogwend_lna

@@ -1,0 +1,58 @@
+* Fogwend stage-2 VCE at VDDH 2.625 V: codes 0, 16 and 31, IREF from 0 to 100 uA, and VDDH without VDD
+.include $ROOT/benches/lna_fixture.spice
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+let vdd_read = v(vdd)
+set high = $&vdd_read
+set low = 0
+alter vddh dc = 2.625
+
+* each state's largest VCE of both devices in both halves, kept in variables because vectors die
+* with their plot; the arithmetic carries a NaN through
+
+* EN low: code 16 with the half units off, IREF from 0 to 100 uA
+dc iref 0 100u 2u
+let vce = max(max(v(xlna.c2p) - v(xlna.xstage2.xp), v(xlna.c2n) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2p), v(xlna.xstage2.xn) - v(xlna.e2n)))
+let top = vecmax(vce)
+set iref_max = $&top
+let top = vce[length(vce) - 1]
+set codes_max = $&top
+
+* code 0, then code 31 with the half units on: the ends of the search
+alter vh1n dc = $low
+alter vh2n dc = $low
+foreach level $high $low
+  alter vd1n0 dc = $level
+  alter vd1n1 dc = $level
+  alter vd1n2 dc = $level
+  alter vd1n3 dc = $level
+  alter vd1n4 dc = $level
+  alter vd2n0 dc = $level
+  alter vd2n1 dc = $level
+  alter vd2n2 dc = $level
+  alter vd2n3 dc = $level
+  alter vd2n4 dc = $level
+  op
+  let vce = max(max(v(xlna.c2p) - v(xlna.xstage2.xp), v(xlna.c2n) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2p), v(xlna.xstage2.xn) - v(xlna.e2n)))
+  let top = $codes_max + (vce - $codes_max) * (vce gt $codes_max)
+  set codes_max = $&top
+end
+
+* VDDH up before VDD: every low-voltage node at 0, IREF absent and present
+alter vdd dc = 0
+foreach source vd1n0 vd1n1 vd1n2 vd1n3 vd1n4 vh1n vd2n0 vd2n1 vd2n2 vd2n3 vd2n4 vh2n
+  alter $source dc = 0
+end
+dc iref 0 100u 50u
+let vce = vecmax(max(max(v(xlna.c2p) - v(xlna.xstage2.xp), v(xlna.c2n) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2p), v(xlna.xstage2.xn) - v(xlna.e2n))))
+set vdd_off_max = $&vce
+
+echo "vce_codes_max_v = $codes_max"
+echo "vce_iref_max_v = $iref_max"
+echo "vce_vdd_off_max_v = $vdd_off_max"
+.endc
+
+.end
