@@ -35,3 +35,8 @@ test: all
 
 clean:
 	rm -rf $(BUILD)
+
+# runs outside CI; the results file is committed
+.PHONY: crossings
+crossings: all
+	$(PYTHON) runs/crossings.py
