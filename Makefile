@@ -9,10 +9,15 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test clean
-all: netlists rtl venv
+# drawn cells get an LVS netlist too
+DRAWN := lna_stage1 lna_stage2
+LVS_NETLISTS := $(DRAWN:%=$(BUILD)/lvs/%.spice)
+
+.PHONY: all netlists lvs_netlists rtl venv test clean
+all: netlists lvs_netlists rtl venv
 
 netlists: $(NETLISTS)
+lvs_netlists: $(LVS_NETLISTS)
 
 # xschem needs a ~/.xschem folder, and parallel runs need the undo buffer in memory
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -21,6 +26,15 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt" >&2; rm -f $@; exit 1; }
+
+# The same netlist without the wire-load estimates. xschem drops every instance marked
+# lvs_ignore=open once the lvs_ignore variable is set.
+$(BUILD)/lvs/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile xschem/xschemrc -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "LVS netlist of $* has no .subckt" >&2; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
 
