@@ -69,8 +69,52 @@ covers it and where it stands now.
        absent the cascode device sees 1.95 V at typ. The same switch lags the bias at power-up. At
        slow_cold in the chip bench the common-emitter device saturated at 16 mV while the cascode
        device held 2.36 V, and the simulation stopped.
-     - VCAS is a VDDH divider over two diodes with no switch, present whenever VDDH is. The
-       replica base node has a hold resistor for the unbiased state.
-     - chip bench at slow_cold; supply-order and IREF-sweep runs.
-     - Chip bench runs and meets every row at all corners. The IREF-absent and supply-order runs are
-       not made yet (listed).
+     - VCAS is a diode above the stage-2 replica's base plus 0.48 of the rest of VDDH, with no
+       switch, so the node between the stage-2 devices follows the middle of collector and tail at
+       every bias current. The replica base node has a hold resistor for the unbiased state.
+     - stress bench (codes 0, 16 and 31, IREF swept from 0 to 100 uA, VDDH before VDD, all at VDDH
+       2.625 V); chip bench; supply-order and IREF runs of make crossings.
+     - Search ends at most 1.25 V at every corner and crossing. With no stage current (IREF
+       absent, VDDH before VDD) the two VCEs sum to VDDH, so 1.317 to 1.322 V static and 1.35 V in
+       the supply-order transient stand against a bound of 1.3125 V at 2.625 V (listed, three
+       attempts in the design notes).
+   * - R4
+     - The trim window is off centre: codes 9 to 14 trim, because the VDDH mirrors' output
+       conductance adds current.
+     - (pending the bias work)
+     - chip bench at every corner.
+     - Open.
+   * - R5
+     - The idac5 bench holds OUT at 0.6 V, while the turn-around diode sits at 0.73 to 0.93 V, and
+       at slow_hot code 31 the source has 23 mV of headroom.
+     - (pending the bias work)
+     - idac5 bench rows.
+     - Open.
+   * - R6
+     - An 8-LSB step leaves 0.59 % at 50 ns at slow_cold, from the code switches kicking PBIAS.
+     - (pending the bias work)
+     - settling row at every corner.
+     - Open.
+   * - R7
+     - The output transformer resonated near 100 GHz, and S22 was about -0.9 dB in the band.
+     - 1 kohm rppd across the cascode collectors and a 340 pH to 65 pH transformer.
+     - rf bench row s22_stretch.
+     - S22 at most -9.7 dB at every corner, gain up 2.5 dB at typ (rf bench, schematic).
+   * - R8
+     - ngspice prints "The temperature limiting function received NaN" in every rf run.
+     - Traced to the first Newton steps of npn13G2's VBIC model from the all-zero start, with any
+       group of HBTs and with self-heating off. The final operating point is clean.
+     - rf bench row hbt_rise (largest thermal node at the trimmed point, NaN carried through).
+     - At most 13.9 K at every corner (rf bench, schematic).
+   * - R9
+     - The bias rows sum all eight devices of a stage, and in the mismatch run one device times
+       four reads -14.5 to +11.9 % of its half.
+     - The chip bench prints each stage's largest device deviation beside the bias rows.
+     - rows bias_stage1_device_spread and bias_stage2_device_spread, nominal and 16 samples.
+     - Printed; the rows bound the summed current, which sets gain and noise.
+   * - M1
+     - NF at slow_hot 7.56 dB and S11 at fast_cold -7.76 dB with the first input match.
+     - A capacitor across the balun secondary shares the magnetizing current with the primary
+       capacitor, and the base coils shrink to 50 pH.
+     - rf bench rows nf and s11.
+     - NF at most 6.13 dB (slow_hot) and S11 at most -13.3 dB at every corner (schematic).

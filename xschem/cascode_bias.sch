@@ -22,11 +22,11 @@ C {opin.sym} 120 -150 0 0 {name=p3 lab=VCAS}
 C {ipin.sym} 0 80 1 0 {name=p4 lab=VB}
 C {lab_pin.sym} 40 0 0 1 {name=p5 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RTOP w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {about 10 kohm, so 50 uA from VDDH
-into the replica base} 30 -220 0 0 0.2 0.2 {}
+T {about 3.5 kohm: the cascode base current
+drops less than 30 mV across the divider} 30 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RBOTTOM w=1e-6 l=9.4e-6 m=1 model=rppd body=VSS spiceprefix=X b=0}
-T {0.48 of the span, balances both VCE
-at zero current and VDDH 2.625 V} 30 -120 0 0 0.2 0.2 {}
+T {0.48 of the span balances both VCE;
+75 to 150 uA flows on into the replica} 30 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -20 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
 T {one VBE for the cascode
 device's own} 50 20 0 0 0.2 0.2 {}
