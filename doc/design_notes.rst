@@ -94,3 +94,18 @@ StrongARM systematic offset
    reference side is driven through 3 kohm of rppd string and the replica side through 76 ohm, so
    the kickback onto the mux hold capacitors settles at different rates. The 16-sample run gives
    a sigma of 3.55 mV and at most 7.3 mV, inside the 9 mV row, and the bias rows include it.
+
+Wire loads and repeated units
+   The wire-load estimates were cap_cmim instances, which LVS would count as devices. They are now
+   plain capacitors of the same value at typ (1.5 fF/um2 of area and 0.04 fF/um of edge, from the
+   kit's cap_cmim model), marked ``lvs_ignore=open`` so that ``make lvs_netlists`` leaves them out
+   of the drawn cells' LVS netlists. They no longer follow the cap corners, which moves the slow
+   and fast figures by a few hundredths of a dB.
+
+   Copies made with ``m=`` share one mismatch draw. The stage tails are now 16 rppd units each, and
+   the iref_dist mirror 125 PMOS units a side. The kit scales threshold and mobility mismatch with
+   the square root of m but draws ``dw`` once, so at m=125 the shared width error dominated: VREF
+   scattered by 0.225 % with m=125 and 0.072 % with separate units (20 seeds, mos_tt_mismatch).
+   The kit's rppd mismatch draws ``gauss(1,1,...)``, so every unit's mean sits one sigma high, and
+   16 separate units move the mean tail voltage 0.46 % above nominal against 0.09 % with m=16.
+   The 250 mirror units cost about two minutes of each chip bench run.
