@@ -9,8 +9,8 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists rtl venv test clean
-all: netlists rtl venv
+.PHONY: all netlists rtl venv layout lvs-netlists test clean
+all: netlists rtl venv layout
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,7 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt" >&2; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 venv: .venv/.done
 .venv/.done: requirements.txt

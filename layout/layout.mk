@@ -1,0 +1,22 @@
+# Drawn core: Magic writes each stage's GDS, KLayout adds the resistors' EXTBlock
+
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := lna_stage1 lna_stage2
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "Magic wrote no $@; see $(BUILD)/layout/$*.log" >&2; exit 1; }
+	$(KLAYOUT) -b -r layout/extblock.py -rd gds=$@
+
+# Stand-in until the leaves mark their wire loads lvs_ignore: the LVS netlist is the
+# schematic's without the XCW wire-load capacitors.
+$(BUILD)/lvs/%.spice: $(BUILD)/netlist/%.spice
+	@mkdir -p $(@D)
+	grep -v '^XCW' $< > $@
