@@ -6,7 +6,7 @@ set tail_l 4.4
 set tail_units 16
 set base_w 4.0
 set base_l 1.2
-set pitch 6.7
+set pitch 5.8
 set left {P N N P}
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -97,10 +97,10 @@ proc span {values} {
 lassign [span $xs(P)] p_first p_last
 lassign [span $xs(N)] n_first n_last
 
-# neutralization: XCNEUTP from CP to BN on the left, XCNEUTN from CN to BP on the right.
-# Both straps reach the outer tracks, so the two sides are mirror images.
+# neutralization over the column: XCNEUTP from CP to BN on the left, XCNEUTN from CN to BP
+# on the right. Both straps reach the outer tracks, so the two sides are mirror images.
 set plate [expr {$cneut / 2 + 0.6}]
-set x_cap [expr {$row_half + 1.2 + $plate}]
+set x_cap [expr {$plate + 1.0}]
 set y_cap 0.2
 set tm1_top [expr {[lindex $y_cn 1] + 0.3}]
 foreach {x_c c b} [list -$x_cap $y_cp $y_bn $x_cap $y_cn $y_bp] {
@@ -112,10 +112,10 @@ foreach {x_c c b} [list -$x_cap $y_cp $y_bn $x_cap $y_cn $y_bp] {
 }
 
 # buses
-rect m3 [expr {-$x_cap - 0.5}] [lindex $y_cp 0] [expr {$p_last + 0.4}] [lindex $y_cp 1]
-rect m3 [expr {$n_first - 0.4}] [lindex $y_cn 0] [expr {$x_cap + 0.5}] [lindex $y_cn 1]
-rect m3 [expr {$p_first - 0.4}] [lindex $y_bp 0] [expr {$x_cap + 0.5}] [lindex $y_bp 1]
-rect m3 [expr {-$x_cap - 0.5}] [lindex $y_bn 0] [expr {$n_last + 0.4}] [lindex $y_bn 1]
+rect m3 [expr {$p_first - 0.4}] [lindex $y_cp 0] [expr {$p_last + 0.4}] [lindex $y_cp 1]
+rect m3 [expr {$n_first - 0.4}] [lindex $y_cn 0] [expr {$n_last + 0.4}] [lindex $y_cn 1]
+rect m3 [expr {$p_first - 0.4}] [lindex $y_bp 0] [expr {$p_last + 0.4}] [lindex $y_bp 1]
+rect m3 [expr {$n_first - 0.4}] [lindex $y_bn 0] [expr {$n_last + 0.4}] [lindex $y_bn 1]
 rect m4 [expr {$p_first - 0.4}] [lindex $y_ep 0] [expr {$p_last + 0.4}] [lindex $y_ep 1]
 rect m4 [expr {$n_first - 0.4}] [lindex $y_en 0] [expr {$n_last + 0.4}] [lindex $y_en 1]
 

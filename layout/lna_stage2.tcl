@@ -8,7 +8,7 @@ set tail_l 4.4
 set tail_units 16
 set base_w 4.0
 set base_l 1.2
-set pitch 6.7
+set pitch 5.8
 set left {P N N P}
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -117,10 +117,10 @@ proc span {values} {
 lassign [span $xs(P)] p_first p_last
 lassign [span $xs(N)] n_first n_last
 
-# neutralization: XCNEUTP from XP to BN on the left, XCNEUTN from XN to BP on the right.
-# Both straps reach the outer tracks, so the two sides are mirror images.
+# neutralization over the column: XCNEUTP from XP to BN on the left, XCNEUTN from XN to BP
+# on the right. Both straps reach the outer tracks, so the two sides are mirror images.
 set plate [expr {$cneut / 2 + 0.6}]
-set x_cap [expr {$row_half + 1.2 + $plate}]
+set x_cap 3.3
 set y_cap 0.2
 set tm1_top [expr {[lindex $y_xn 1] + 0.3}]
 foreach {x_c c b} [list -$x_cap $y_xp $y_bn $x_cap $y_xn $y_bp] {
@@ -148,10 +148,10 @@ foreach x {-3.0 3.0} {
 }
 
 # buses
-rect m3 [expr {-$x_cap - 0.5}] [lindex $y_xp 0] [expr {$p_last + 0.4}] [lindex $y_xp 1]
-rect m3 [expr {$n_first - 0.4}] [lindex $y_xn 0] [expr {$x_cap + 0.5}] [lindex $y_xn 1]
-rect m3 [expr {$p_first - 0.4}] [lindex $y_bp 0] [expr {$x_cap + 0.5}] [lindex $y_bp 1]
-rect m3 [expr {-$x_cap - 0.5}] [lindex $y_bn 0] [expr {$n_last + 0.4}] [lindex $y_bn 1]
+rect m3 [expr {$p_first - 0.4}] [lindex $y_xp 0] [expr {$p_last + 0.4}] [lindex $y_xp 1]
+rect m3 [expr {$n_first - 0.4}] [lindex $y_xn 0] [expr {$n_last + 0.4}] [lindex $y_xn 1]
+rect m3 [expr {$p_first - 0.4}] [lindex $y_bp 0] [expr {$p_last + 0.4}] [lindex $y_bp 1]
+rect m3 [expr {$n_first - 0.4}] [lindex $y_bn 0] [expr {$n_last + 0.4}] [lindex $y_bn 1]
 rect m3 [expr {-$row_half}] [lindex $y_vcas 0] $row_half [lindex $y_vcas 1]
 rect m3 [expr {$p_first - 0.4}] [lindex $y_cp 0] [expr {$p_last + 0.4}] [lindex $y_cp 1]
 rect m3 [expr {$n_first - 0.4}] [lindex $y_cn 0] [expr {$n_last + 0.4}] [lindex $y_cn 1]
