@@ -20,3 +20,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 $(BUILD)/lvs/%.spice: $(BUILD)/netlist/%.spice
 	@mkdir -p $(@D)
 	grep -v '^XCW' $< > $@
+
+# Pictures for the documents; KLayout's Python module is the machine's ($PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout-pictures
+layout-pictures: $(DRAWN:%=doc/img/%.png)
+
+doc/img/%.png: $(BUILD)/layout/%.gds tools/layout_png.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ --width 900 --height $(if $(filter lna_stage2,$*),760,420)
