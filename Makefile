@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlists rtl venv layout lvs-netlists test clean
-all: netlists rtl venv layout
+all: netlists rtl venv layout lvs-netlists
 
 netlists: $(NETLISTS)
 
