@@ -62,7 +62,6 @@ for {set k 0} {$k < 4} {incr k} {
     set side [lindex $left $k]
     lappend devices [list -$x $side] [list $x [expr {$side eq "P" ? "N" : "P"}]]
 }
-set row_half [expr {$hw + 1.0 + 3 * $pitch + 6.7}]
 set xs(P) {}
 set xs(N) {}
 foreach device $devices {

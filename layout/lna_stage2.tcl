@@ -72,7 +72,6 @@ for {set k 0} {$k < 4} {incr k} {
     set side [lindex $left $k]
     lappend devices [list -$x $side] [list $x [expr {$side eq "P" ? "N" : "P"}]]
 }
-set row_half [expr {$hw + 1.0 + 3 * $pitch + 6.7}]
 set xs(P) {}
 set xs(N) {}
 foreach device $devices {
@@ -152,7 +151,7 @@ rect m3 [expr {$p_first - 0.4}] [lindex $y_xp 0] [expr {$p_last + 0.4}] [lindex 
 rect m3 [expr {$n_first - 0.4}] [lindex $y_xn 0] [expr {$n_last + 0.4}] [lindex $y_xn 1]
 rect m3 [expr {$p_first - 0.4}] [lindex $y_bp 0] [expr {$p_last + 0.4}] [lindex $y_bp 1]
 rect m3 [expr {$n_first - 0.4}] [lindex $y_bn 0] [expr {$n_last + 0.4}] [lindex $y_bn 1]
-rect m3 [expr {-$row_half}] [lindex $y_vcas 0] $row_half [lindex $y_vcas 1]
+rect m3 [expr {$p_first - 0.4}] [lindex $y_vcas 0] [expr {$n_last + 0.4}] [lindex $y_vcas 1]
 rect m3 [expr {$p_first - 0.4}] [lindex $y_cp 0] [expr {$p_last + 0.4}] [lindex $y_cp 1]
 rect m3 [expr {$n_first - 0.4}] [lindex $y_cn 0] [expr {$n_last + 0.4}] [lindex $y_cn 1]
 rect m4 [expr {$p_first - 0.4}] [lindex $y_ep 0] [expr {$p_last + 0.4}] [lindex $y_ep 1]
