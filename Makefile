@@ -9,15 +9,10 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-# drawn cells get an LVS netlist too
-DRAWN := lna_stage1 lna_stage2
-LVS_NETLISTS := $(DRAWN:%=$(BUILD)/lvs/%.spice)
-
-.PHONY: all netlists lvs_netlists rtl venv test clean
-all: netlists lvs_netlists rtl venv
+.PHONY: all netlists lvs-netlists rtl venv layout test clean
+all: netlists lvs-netlists rtl venv layout
 
 netlists: $(NETLISTS)
-lvs_netlists: $(LVS_NETLISTS)
 
 # xschem needs a ~/.xschem folder, and parallel runs need the undo buffer in memory
 $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
@@ -37,6 +32,7 @@ $(BUILD)/lvs/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "LVS netlist of $* has no .subckt" >&2; rm -f $@; exit 1; }
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 venv: .venv/.done
 .venv/.done: requirements.txt

@@ -1,0 +1,25 @@
+# Drawn core: Magic writes each stage's GDS, KLayout adds the resistors' EXTBlock
+
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := lna_stage1 lna_stage2
+
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "Magic wrote no $@; see $(BUILD)/layout/$*.log" >&2; exit 1; }
+	$(KLAYOUT) -b -r layout/extblock.py -rd gds=$@
+
+# Pictures for the documents; KLayout's Python module is the machine's ($PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout-pictures
+layout-pictures: $(DRAWN:%=doc/img/%.png)
+
+doc/img/%.png: $(BUILD)/layout/%.gds tools/layout_png.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ --width 900 --height $(if $(filter lna_stage2,$*),760,420)
