@@ -80,8 +80,6 @@ xchip rfin rfoutp rfoutn vdd vddh vss iref clk en ready
 .save i(l.xchip.xlna.xle2p.l1) i(l.xchip.xlna.xle2n.l1)
 .save v(xchip.xlna.c2p) v(xchip.xlna.c2n) v(xchip.xlna.xstage2.xp) v(xchip.xlna.xstage2.xn)
 .save v(xchip.xlna.e2p) v(xchip.xlna.e2n)
-.save @q.xchip.xlna.xstage1.xqp1.qnpn13g2[ic] @q.xchip.xlna.xstage1.xqp2.qnpn13g2[ic] @q.xchip.xlna.xstage1.xqp3.qnpn13g2[ic] @q.xchip.xlna.xstage1.xqp4.qnpn13g2[ic] @q.xchip.xlna.xstage1.xqn1.qnpn13g2[ic] @q.xchip.xlna.xstage1.xqn2.qnpn13g2[ic] @q.xchip.xlna.xstage1.xqn3.qnpn13g2[ic] @q.xchip.xlna.xstage1.xqn4.qnpn13g2[ic]
-.save @q.xchip.xlna.xstage2.xqap1.qnpn13g2[ic] @q.xchip.xlna.xstage2.xqap2.qnpn13g2[ic] @q.xchip.xlna.xstage2.xqap3.qnpn13g2[ic] @q.xchip.xlna.xstage2.xqap4.qnpn13g2[ic] @q.xchip.xlna.xstage2.xqan1.qnpn13g2[ic] @q.xchip.xlna.xstage2.xqan2.qnpn13g2[ic] @q.xchip.xlna.xstage2.xqan3.qnpn13g2[ic] @q.xchip.xlna.xstage2.xqan4.qnpn13g2[ic]
 
 .tran 1n {ttone+1.2n} 0 1n
 .csparam ten={ten}
@@ -133,28 +131,6 @@ echo "ic1_error_pct = $&ic1_error_pct"
 echo "ic2_error_pct = $&ic2_error_pct"
 echo "ic1_untrimmed_pct = $&ic1_untrimmed_pct"
 echo "ic2_untrimmed_pct = $&ic2_untrimmed_pct"
-
-* spread between the eight devices of each stage after ready: each device times eight against the sum
-foreach stage 1 2
-  set spread = 0
-  if $stage eq 1
-    set devices = ( xstage1.xqp1 xstage1.xqp2 xstage1.xqp3 xstage1.xqp4 xstage1.xqn1 xstage1.xqn2 xstage1.xqn3 xstage1.xqn4 )
-  else
-    set devices = ( xstage2.xqap1 xstage2.xqap2 xstage2.xqap3 xstage2.xqap4 xstage2.xqan1 xstage2.xqan2 xstage2.xqan3 xstage2.xqan4 )
-  end
-  let stage_sum = 0
-  foreach dev $devices
-    meas tran ic_device avg @q.xchip.xlna.{$dev}.qnpn13g2[ic] from=$&t_after_ready to=$&ttone
-    let stage_sum = stage_sum + ic_device
-  end
-  foreach dev $devices
-    meas tran ic_device avg @q.xchip.xlna.{$dev}.qnpn13g2[ic] from=$&t_after_ready to=$&ttone
-    let deviation = 100 * abs(8 * ic_device / stage_sum - 1)
-    let top = $spread + (deviation - $spread) * (deviation gt $spread)
-    set spread = $&top
-  end
-  echo "ic{$stage}_device_spread_pct = $spread"
-end
 
 * power of both supplies after ready, before the tone
 let supply_power = -v(vdd) * i(vdd) - v(vddh) * i(vddh)

@@ -1,6 +1,8 @@
 * Fogwend RF: bias trim by bit search, then noise and S-parameters
 .include $ROOT/benches/lna_fixture.spice
 .options method=gear reltol=1e-4
+* device currents for the trimmed operating point's record
+.options savecurrents
 
 * S-parameter ports: 50 ohm at RFIN, 100 ohm across the outputs. Their resistances are noiseless
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -68,13 +70,11 @@ echo "vrt1_mv = $&vrt1_mv"
 echo "vrt2_mv = $&vrt2_mv"
 echo "vref_mv = $&vref_mv"
 
-* self-heating at the trimmed point, kept as arithmetic so that a NaN thermal node carries through
-let rise_max = 0
-foreach dev xstage1.xqp1 xstage1.xqp2 xstage1.xqp3 xstage1.xqp4 xstage1.xqn1 xstage1.xqn2 xstage1.xqn3 xstage1.xqn4 xstage2.xqap1 xstage2.xqap2 xstage2.xqap3 xstage2.xqap4 xstage2.xqan1 xstage2.xqan2 xstage2.xqan3 xstage2.xqan4 xstage2.xqcp1 xstage2.xqcp2 xstage2.xqcp3 xstage2.xqcp4 xstage2.xqcn1 xstage2.xqcn2 xstage2.xqcn3 xstage2.xqcn4 xrep1.xqrep1 xrep1.xqrep2 xrep1.xqrep3 xrep1.xqrep4 xrep2.xqrep1 xrep2.xqrep2 xrep2.xqrep3 xrep2.xqrep4 xcas.xqd
-  let rise = v(xlna.{$dev}.t)
-  let rise_max = rise_max + (rise - rise_max) * (rise gt rise_max)
-end
-echo "hbt_rise_max_k = $&rise_max"
+* the trimmed point with every device current, for the self-heating and current-split figures
+set filetype=ascii
+op
+write trimmed_op.raw
+set filetype=binary
 
 * trimmed: noise first, since every later analysis renames the noise plots
 noise v(rfoutp, rfoutn) vp1 lin 21 81e9 86e9

@@ -12,3 +12,7 @@ $python -m fogwend.stability "$SIGNOFF_DIR/code0.s2p" "$SIGNOFF_DIR/code31.s2p" 
 # ngspice ports are noiseless, so the data holds no source noise
 $python -m fogwend.noise_figure "$SIGNOFF_DIR/trimmed.noise" --noiseless-source \
   --rs 50 --temp "$SIGNOFF_TEMP" --fmin 81e9 --fmax 86e9
+
+# self-heating and the split between each stage's devices at the trimmed point
+$python -m fogwend.operating_point "$SIGNOFF_DIR/trimmed_op.raw" \
+  --stage ic1=xlna.xstage1:8 --stage ic2=xlna.xstage2:16

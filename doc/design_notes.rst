@@ -109,3 +109,29 @@ Wire loads and repeated units
    The kit's rppd mismatch draws ``gauss(1,1,...)``, so every unit's mean sits one sigma high, and
    16 separate units move the mean tail voltage 0.46 % above nominal against 0.09 % with m=16.
    The 250 mirror units cost about two minutes of each chip bench run.
+
+Drawing the core
+   The stages are drawn by one Magic script each, with the kit's npn13G2 cells read from
+   sg13g2_pr.gds after ``gds readonly true``. Magic writes rppd without EXTBlock, so a KLayout step
+   adds it to the GDS. The cap_cmim generator puts no Vmim in a plate under about 1.56 um (MIM.h)
+   and clamps w to 2 um, so the scripts pass ``cap_surround 0`` and ``wmin 1.14``. Resistors are
+   drawn with ``bar 0`` and the capacitors without a guard ring. Neighbouring HBTs share their
+   substrate rings at a 5.8 um pitch. The stage benches of the core configuration need a clamped
+   bias servo and a ``.nodeset``, because the hot corners lost the operating point without them.
+
+Common mode on the extracted core
+   With the drawn stages the stage-1 common-mode conductance went negative near 150 GHz: -4.4 mS at
+   typ and -31 mS at fast_cold (cmstab bench, extracted). The tail node carries 10 fF and each
+   emitter 3.2 fF of track capacitance, which the schematic never had, and a capacitive emitter
+   behind the 2.4 pH coils shows a negative resistance at the base. A lower base centre-tap
+   resistor (95 to 40 ohm) or longer emitter coils (up to 6 pH) moved the figure by less than 6 mS.
+   A 25 pH choke between the emitter coils' junction and the tail makes the emitter inductive in
+   common mode and leaves the differential path alone, since that junction is a virtual ground.
+   The figure is now at least 4.9 mS at every corner.
+
+Retune on the extracted core
+   The track capacitance pulled the gain peak from 91 GHz to about 70 GHz. S21 fell to 16.6 dB and
+   S22 to -4.4 dB at slow_hot. The interstage transformer went from 176 and 116 pH to 140 and
+   100 pH and the output primary from 340 to 260 pH. On the extracted core S21 is now 19.8 dB at
+   slow_hot and 26.1 dB at typ, NF at most 6.06 dB, S11 at most -10.9 dB and S22 at most -8.1 dB
+   (rf bench at the five corners).

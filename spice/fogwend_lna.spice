@@ -17,12 +17,16 @@ XLBN S1N B1N VSS fw_coil l=50p q=15 cp=2f
 * input stage
 XSTAGE1 B1P B1N C1P C1N E1P E1N T1 BCT1 VB1 VSS lna_stage1
 * 2.4 pH of emitter line, the least that routing to the tail allows
-XLE1P E1P T1 VSS fw_coil l=2.4p q=15 cp=0.5f
-XLE1N E1N T1 VSS fw_coil l=2.4p q=15 cp=0.5f
+XLE1P E1P E1CT VSS fw_coil l=2.4p q=15 cp=0.5f
+XLE1N E1N E1CT VSS fw_coil l=2.4p q=15 cp=0.5f
+* 25 pH tail choke, common mode only: the tail's 10 fF behind the emitter coils gave a negative
+* common-mode conductance at the bases near 150 GHz
+XLT1 E1CT T1 VSS fw_coil l=25p q=15 cp=0.5f
 
 * interstage transformer, primary fed from VDD
-* 176 pH against the stage-1 collector, 116 pH against the cascode input, tuned about 3 GHz above stage 1
-XINTER C1P VDD C1N B2P BCT2 B2N VSS fw_xfmr lp=176p ls=116p k=0.8 q=15 cp=4f cps=4f
+* 140 pH against the stage-1 collector, 100 pH against the cascode input, tuned on the extracted
+* core, whose track capacitance pulled the peak from 91 GHz to 70 GHz with the first values
+XINTER C1P VDD C1N B2P BCT2 B2N VSS fw_xfmr lp=140p ls=100p k=0.8 q=15 cp=4f cps=4f
 
 * cascode stage
 XSTAGE2 B2P B2N C2P C2N E2P E2N T2 BCT2 VB2 VCAS VSS lna_stage2
@@ -31,9 +35,9 @@ XLE2P E2P T2 VSS fw_coil l=14.1p q=15 cp=1f
 XLE2N E2N T2 VSS fw_coil l=14.1p q=15 cp=1f
 
 * output transformer, primary fed from VDDH, secondary center tap grounded
-* 340 pH to 65 pH brings the cascode collectors down to the 100 ohm load; the 1 kohm across the
+* 260 pH to 65 pH brings the cascode collectors down to the 100 ohm load; the 1 kohm across the
 * collectors sets the tank's Q, so S22 holds over the band and the corners
-XOUT C2P VDDH C2N RFOUTP VSS RFOUTN VSS fw_xfmr lp=340p ls=65p k=0.8 q=15 cp=4f cps=4f
+XOUT C2P VDDH C2N RFOUTP VSS RFOUTN VSS fw_xfmr lp=260p ls=65p k=0.8 q=15 cp=4f cps=4f
 XRSHUNT C2P C2N VSS rppd w=2e-6 l=7.6e-6 m=1 b=0
 
 * bias: DACs, replicas, cascode base
