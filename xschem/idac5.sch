@@ -4,141 +4,172 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -220 0 0 {name=p3 lab=PBIAS}
-C {ipin.sym} -400 -180 0 0 {name=p4 lab=B0N}
-C {ipin.sym} -400 -140 0 0 {name=p5 lab=B1N}
-C {ipin.sym} -400 -100 0 0 {name=p6 lab=B2N}
-C {ipin.sym} -400 -60 0 0 {name=p7 lab=B3N}
-C {ipin.sym} -400 -20 0 0 {name=p8 lab=B4N}
-C {ipin.sym} -400 20 0 0 {name=p9 lab=HALFN}
-C {opin.sym} -400 60 0 0 {name=p10 lab=OUT}
-T {Five-bit PMOS current DAC with a half-LSB trim} -400 -420 0 0 0.25 0.25 {}
-T {Every source is a multiple of the 2u/4u unit of the IREF diode (0.8 uA). Switches scale with the source, so every branch sees the same drop} -400 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSRCFIX w=2u l=4u ng=1 m=94 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=p11 sig_type=std_logic lab=NFIX}
-C {lab_pin.sym} -20 0 0 0 {name=p12 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 20 -30 0 0 {name=p13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=p14 sig_type=std_logic lab=VDD}
-T {94 units give the 47 LSB offset of the range} 110 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MSWFIX w=0.5u l=0.13u ng=1 m=94 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=p15 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} -20 200 0 0 {name=p16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 170 0 0 {name=p17 sig_type=std_logic lab=NFIX}
-C {lab_pin.sym} 20 200 0 0 {name=p18 sig_type=std_logic lab=VDD}
-T {Always on, matches the bit switches} 110 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MSRCB0 w=2u l=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=p19 sig_type=std_logic lab=NB0}
-C {lab_pin.sym} 280 0 0 0 {name=p20 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 320 -30 0 0 {name=p21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 0 0 0 {name=p22 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MSWB0 w=0.5u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 230 0 0 {name=p23 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 280 200 0 0 {name=p24 sig_type=std_logic lab=B0N}
-C {lab_pin.sym} 320 170 0 0 {name=p25 sig_type=std_logic lab=NB0}
-C {lab_pin.sym} 320 200 0 0 {name=p26 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MDUMPB0 w=0.5u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 430 0 0 {name=p27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 280 400 0 0 {name=p28 sig_type=std_logic lab=B0}
-C {lab_pin.sym} 320 370 0 0 {name=p29 sig_type=std_logic lab=NB0}
-C {lab_pin.sym} 320 400 0 0 {name=p30 sig_type=std_logic lab=VDD}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 600 0 0 {name=XINVB0 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 260 600 0 0 {name=p31 sig_type=std_logic lab=B0N}
-C {lab_pin.sym} 340 600 0 0 {name=p32 sig_type=std_logic lab=B0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MSRCB1 w=2u l=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=p33 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 580 0 0 0 {name=p34 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 620 -30 0 0 {name=p35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 0 0 0 {name=p36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MSWB1 w=0.5u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=p37 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 580 200 0 0 {name=p38 sig_type=std_logic lab=B1N}
-C {lab_pin.sym} 620 170 0 0 {name=p39 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 620 200 0 0 {name=p40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=MDUMPB1 w=0.5u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 0 {name=p41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 580 400 0 0 {name=p42 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 620 370 0 0 {name=p43 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 620 400 0 0 {name=p44 sig_type=std_logic lab=VDD}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 600 0 0 {name=XINVB1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 560 600 0 0 {name=p45 sig_type=std_logic lab=B1N}
-C {lab_pin.sym} 640 600 0 0 {name=p46 sig_type=std_logic lab=B1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MSRCB2 w=2u l=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=p47 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 880 0 0 0 {name=p48 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 920 -30 0 0 {name=p49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 920 0 0 0 {name=p50 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MSWB2 w=0.5u l=0.13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 230 0 0 {name=p51 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 880 200 0 0 {name=p52 sig_type=std_logic lab=B2N}
-C {lab_pin.sym} 920 170 0 0 {name=p53 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 920 200 0 0 {name=p54 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MDUMPB2 w=0.5u l=0.13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 430 0 0 {name=p55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 400 0 0 {name=p56 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 920 370 0 0 {name=p57 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 920 400 0 0 {name=p58 sig_type=std_logic lab=VDD}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 600 0 0 {name=XINVB2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 860 600 0 0 {name=p59 sig_type=std_logic lab=B2N}
-C {lab_pin.sym} 940 600 0 0 {name=p60 sig_type=std_logic lab=B2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MSRCB3 w=2u l=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=p61 sig_type=std_logic lab=NB3}
-C {lab_pin.sym} 1180 0 0 0 {name=p62 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1220 -30 0 0 {name=p63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 0 0 0 {name=p64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MSWB3 w=0.5u l=0.13u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 0 {name=p65 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1180 200 0 0 {name=p66 sig_type=std_logic lab=B3N}
-C {lab_pin.sym} 1220 170 0 0 {name=p67 sig_type=std_logic lab=NB3}
-C {lab_pin.sym} 1220 200 0 0 {name=p68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MDUMPB3 w=0.5u l=0.13u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 430 0 0 {name=p69 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 400 0 0 {name=p70 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 1220 370 0 0 {name=p71 sig_type=std_logic lab=NB3}
-C {lab_pin.sym} 1220 400 0 0 {name=p72 sig_type=std_logic lab=VDD}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 600 0 0 {name=XINVB3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1160 600 0 0 {name=p73 sig_type=std_logic lab=B3N}
-C {lab_pin.sym} 1240 600 0 0 {name=p74 sig_type=std_logic lab=B3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MSRCB4 w=2u l=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=p75 sig_type=std_logic lab=NB4}
-C {lab_pin.sym} 1480 0 0 0 {name=p76 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1520 -30 0 0 {name=p77 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 0 0 0 {name=p78 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MSWB4 w=0.5u l=0.13u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 0 {name=p79 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1480 200 0 0 {name=p80 sig_type=std_logic lab=B4N}
-C {lab_pin.sym} 1520 170 0 0 {name=p81 sig_type=std_logic lab=NB4}
-C {lab_pin.sym} 1520 200 0 0 {name=p82 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MDUMPB4 w=0.5u l=0.13u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 430 0 0 {name=p83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 400 0 0 {name=p84 sig_type=std_logic lab=B4}
-C {lab_pin.sym} 1520 370 0 0 {name=p85 sig_type=std_logic lab=NB4}
-C {lab_pin.sym} 1520 400 0 0 {name=p86 sig_type=std_logic lab=VDD}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 600 0 0 {name=XINVB4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1460 600 0 0 {name=p87 sig_type=std_logic lab=B4N}
-C {lab_pin.sym} 1540 600 0 0 {name=p88 sig_type=std_logic lab=B4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MSRCHALF w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=p89 sig_type=std_logic lab=NHALF}
-C {lab_pin.sym} 1780 0 0 0 {name=p90 sig_type=std_logic lab=PBIAS}
-C {lab_pin.sym} 1820 -30 0 0 {name=p91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 0 0 0 {name=p92 sig_type=std_logic lab=VDD}
-T {One unit is half an LSB} 1910 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MSWHALF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 230 0 0 {name=p93 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1780 200 0 0 {name=p94 sig_type=std_logic lab=HALFN}
-C {lab_pin.sym} 1820 170 0 0 {name=p95 sig_type=std_logic lab=NHALF}
-C {lab_pin.sym} 1820 200 0 0 {name=p96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MDUMPHALF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 430 0 0 {name=p97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 400 0 0 {name=p98 sig_type=std_logic lab=HALF}
-C {lab_pin.sym} 1820 370 0 0 {name=p99 sig_type=std_logic lab=NHALF}
-C {lab_pin.sym} 1820 400 0 0 {name=p100 sig_type=std_logic lab=VDD}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 600 0 0 {name=XINVHALF VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1760 600 0 0 {name=p101 sig_type=std_logic lab=HALFN}
-C {lab_pin.sym} 1840 600 0 0 {name=p102 sig_type=std_logic lab=HALF}
-T {An idle source is steered to VSS rather than left floating. A floating source drops into triode and its channel charge kicks PBIAS, which then takes tens of ns to recover} 0 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2200 200 0 0 {name=CWIRE model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 170 0 0 {name=p103 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2200 230 0 0 {name=p104 sig_type=std_logic lab=VSS}
-T {Wire load of OUT, minimum MIM (about 2 fF)} 2310 160 0 0 0.25 0.25 {}
+T {Five-bit PMOS current DAC with a half-LSB trim} -120 -320 0 0 0.4 0.4 {}
+T {Every source is the IREF diode's 2u/4u unit at 0.8 uA (half an LSB). Each unit is its own instance, so every unit gets its own mismatch draw.} -120 -270 0 0 0.25 0.25 {}
+T {Switches are m= of one 0.5u/0.13u device per unit. A switch in triode passes its unit's current whatever its own spread, so one draw serves.} -120 -240 0 0 0.25 0.25 {}
+C {iopin.sym} -120 -160 0 1 {name=p2 lab=VDD}
+C {iopin.sym} -120 -120 0 1 {name=p3 lab=VSS}
+C {ipin.sym} -120 -80 0 0 {name=p1 lab=PBIAS}
+C {ipin.sym} 1580 150 0 0 {name=p34 lab=B0N}
+C {ipin.sym} 1260 150 0 0 {name=p28 lab=B1N}
+C {ipin.sym} 940 150 0 0 {name=p22 lab=B2N}
+C {ipin.sym} 620 150 0 0 {name=p16 lab=B3N}
+C {ipin.sym} 300 150 0 0 {name=p10 lab=B4N}
+C {ipin.sym} 1900 150 0 0 {name=p40 lab=HALFN}
+C {opin.sym} 2480 260 0 0 {name=p44 lab=OUT}
+N -120 -80 -20 -80 {lab=PBIAS}
+N -20 -80 300 -80 {lab=PBIAS}
+N 300 -80 620 -80 {lab=PBIAS}
+N 620 -80 940 -80 {lab=PBIAS}
+N 940 -80 1260 -80 {lab=PBIAS}
+N 1260 -80 1580 -80 {lab=PBIAS}
+N 1580 -80 1900 -80 {lab=PBIAS}
+
+T {96 units, a 48-LSB floor: code 16 with the half unit gives 8 mA at typ, after the 3 % that RHOLD takes} -100 -40 0 1 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MSRCFIX[95:0] w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 0 -20 -80 {lab=PBIAS}
+C {lab_pin.sym} 20 -30 0 1 {name=p4 lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=p5 lab=VDD}
+N 20 30 20 120 {lab=NFIX}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MSWFIX w=0.5u l=0.13u ng=1 m=96 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 150 0 0 {name=p6 lab=VSS}
+C {lab_pin.sym} 20 150 0 1 {name=p7 lab=VDD}
+T {Always on, so the floor sees the same switch drop as the bits} -100 190 0 1 0.25 0.25 {}
+N 20 180 20 260 {lab=OUT}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MSRCB4[31:0] w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 300 0 300 -80 {lab=PBIAS}
+C {lab_pin.sym} 340 -30 0 1 {name=p8 lab=VDD}
+C {lab_pin.sym} 340 0 0 1 {name=p9 lab=VDD}
+N 340 30 340 80 {lab=NB4}
+N 340 80 340 120 {lab=NB4}
+N 340 80 400 80 {lab=NB4}
+N 400 80 400 120 {lab=NB4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 150 0 0 {name=MSWB4 w=0.5u l=0.13u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 150 0 1 {name=p11 lab=VDD}
+N 340 180 340 260 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 150 0 1 {name=MDUMPB4 w=0.5u l=0.13u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 150 0 0 {name=p12 lab=VDD}
+N 400 180 400 300 {lab=DUMP}
+N 440 150 480 150 {lab=B4}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 150 0 1 {name=XINVB4 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 560 150 0 1 {name=p13 lab=B4N}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MSRCB3[15:0] w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 620 0 620 -80 {lab=PBIAS}
+C {lab_pin.sym} 660 -30 0 1 {name=p14 lab=VDD}
+C {lab_pin.sym} 660 0 0 1 {name=p15 lab=VDD}
+N 660 30 660 80 {lab=NB3}
+N 660 80 660 120 {lab=NB3}
+N 660 80 720 80 {lab=NB3}
+N 720 80 720 120 {lab=NB3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 150 0 0 {name=MSWB3 w=0.5u l=0.13u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 150 0 1 {name=p17 lab=VDD}
+N 660 180 660 260 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 150 0 1 {name=MDUMPB3 w=0.5u l=0.13u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 150 0 0 {name=p18 lab=VDD}
+N 720 180 720 300 {lab=DUMP}
+N 760 150 800 150 {lab=B3}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 840 150 0 1 {name=XINVB3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 880 150 0 1 {name=p19 lab=B3N}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MSRCB2[7:0] w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 940 0 940 -80 {lab=PBIAS}
+C {lab_pin.sym} 980 -30 0 1 {name=p20 lab=VDD}
+C {lab_pin.sym} 980 0 0 1 {name=p21 lab=VDD}
+N 980 30 980 80 {lab=NB2}
+N 980 80 980 120 {lab=NB2}
+N 980 80 1040 80 {lab=NB2}
+N 1040 80 1040 120 {lab=NB2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 150 0 0 {name=MSWB2 w=0.5u l=0.13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 150 0 1 {name=p23 lab=VDD}
+N 980 180 980 260 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 150 0 1 {name=MDUMPB2 w=0.5u l=0.13u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 150 0 0 {name=p24 lab=VDD}
+N 1040 180 1040 300 {lab=DUMP}
+N 1080 150 1120 150 {lab=B2}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1160 150 0 1 {name=XINVB2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1200 150 0 1 {name=p25 lab=B2N}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MSRCB1[3:0] w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1260 0 1260 -80 {lab=PBIAS}
+C {lab_pin.sym} 1300 -30 0 1 {name=p26 lab=VDD}
+C {lab_pin.sym} 1300 0 0 1 {name=p27 lab=VDD}
+N 1300 30 1300 80 {lab=NB1}
+N 1300 80 1300 120 {lab=NB1}
+N 1300 80 1360 80 {lab=NB1}
+N 1360 80 1360 120 {lab=NB1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 150 0 0 {name=MSWB1 w=0.5u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 150 0 1 {name=p29 lab=VDD}
+N 1300 180 1300 260 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 150 0 1 {name=MDUMPB1 w=0.5u l=0.13u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 150 0 0 {name=p30 lab=VDD}
+N 1360 180 1360 300 {lab=DUMP}
+N 1400 150 1440 150 {lab=B1}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1480 150 0 1 {name=XINVB1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1520 150 0 1 {name=p31 lab=B1N}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MSRCB0[1:0] w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1580 0 1580 -80 {lab=PBIAS}
+C {lab_pin.sym} 1620 -30 0 1 {name=p32 lab=VDD}
+C {lab_pin.sym} 1620 0 0 1 {name=p33 lab=VDD}
+N 1620 30 1620 80 {lab=NB0}
+N 1620 80 1620 120 {lab=NB0}
+N 1620 80 1680 80 {lab=NB0}
+N 1680 80 1680 120 {lab=NB0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 150 0 0 {name=MSWB0 w=0.5u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 150 0 1 {name=p35 lab=VDD}
+N 1620 180 1620 260 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 150 0 1 {name=MDUMPB0 w=0.5u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 150 0 0 {name=p36 lab=VDD}
+N 1680 180 1680 300 {lab=DUMP}
+N 1720 150 1760 150 {lab=B0}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 150 0 1 {name=XINVB0 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1840 150 0 1 {name=p37 lab=B0N}
+
+T {One unit, half an LSB, switched on with READY} 1900 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=MSRCHALF w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1900 0 1900 -80 {lab=PBIAS}
+C {lab_pin.sym} 1940 -30 0 1 {name=p38 lab=VDD}
+C {lab_pin.sym} 1940 0 0 1 {name=p39 lab=VDD}
+N 1940 30 1940 80 {lab=NHALF}
+N 1940 80 1940 120 {lab=NHALF}
+N 1940 80 2000 80 {lab=NHALF}
+N 2000 80 2000 120 {lab=NHALF}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 150 0 0 {name=MSWHALF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 150 0 1 {name=p41 lab=VDD}
+N 1940 180 1940 260 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 150 0 1 {name=MDUMPHALF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 150 0 0 {name=p42 lab=VDD}
+N 2000 180 2000 300 {lab=DUMP}
+N 2040 150 2080 150 {lab=HALF}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2120 150 0 1 {name=XINVHALF VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 2160 150 0 1 {name=p43 lab=HALFN}
+
+N 20 260 340 260 {lab=OUT}
+N 340 260 660 260 {lab=OUT}
+N 660 260 980 260 {lab=OUT}
+N 980 260 1300 260 {lab=OUT}
+N 1300 260 1620 260 {lab=OUT}
+N 1620 260 1940 260 {lab=OUT}
+N 1940 260 2340 260 {lab=OUT}
+N 2340 260 2480 260 {lab=OUT}
+
+N 400 300 720 300 {lab=DUMP}
+N 720 300 1040 300 {lab=DUMP}
+N 1040 300 1360 300 {lab=DUMP}
+N 1360 300 1680 300 {lab=DUMP}
+N 1680 300 2000 300 {lab=DUMP}
+N 2000 300 2220 300 {lab=DUMP}
+N 2220 300 2220 330 {lab=DUMP}
+N 2220 330 2220 350 {lab=DUMP}
+N 2180 330 2220 330 {lab=DUMP}
+N 2180 330 2180 380 {lab=DUMP}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 380 0 0 {name=MNDUMP w=20e-6 l=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 410 0 1 {name=p45 lab=VSS}
+C {lab_pin.sym} 2220 380 0 1 {name=p46 lab=VSS}
+T {Idle units are steered into MNDUMP, an hv diode at the turn-around's current density, rather than to VSS. The dump node then sits close to OUT, so a unit's drain hardly moves when it switches and PBIAS is not kicked.} 2000 440 0 0 0.25 0.25 {}
+
+C {capa.sym} 2340 290 0 0 {name=CWIRE m=1 value=2.13f lvs_ignore=open}
+C {lab_pin.sym} 2340 320 0 1 {name=p47 lab=VSS}
+T {Wire-load estimate of OUT, 2.13 fF} 2360 340 0 0 0.25 0.25 {}
