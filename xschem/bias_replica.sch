@@ -37,7 +37,7 @@ T {40 units, 4 mA into the replica} 960 -220 0 0 0.25 0.25 {}
 N 900 -170 900 -80 {lab=PY}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 -50 0 0 {name=MPCASOUT w=40e-6 l=0.5e-6 ng=1 m=40 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -50 0 1 {name=p11 lab=VDDH}
-T {Keeps VCE of the cascode above 0.6 V with VB at 1.34 V} 960 -70 0 0 0.25 0.25 {}
+T {Output cascode: more than 0.6 V across it with VB at 1.34 V} 960 -70 0 0 0.25 0.25 {}
 
 N 340 -50 460 -50 {lab=VCP}
 N 460 -50 860 -50 {lab=VCP}
@@ -55,7 +55,7 @@ N 700 60 700 80 {lab=PB}
 N 700 80 700 100 {lab=PB}
 C {sg13g2_pr/rhigh.sym} 700 130 0 0 {name=RCP2 w=0.5e-6 l=15e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 700 160 700 180 {lab=VCP}
-T {VCP: a VSG at the mirror's density plus about 0.35 V below VDDH, so the PMOS pair keeps its drains matched and in saturation from slow and cold to fast and hot} 480 200 0 0 0.25 0.25 {}
+T {VCP: a VSG at the mirror's density plus about 0.5 V below VDDH} 480 200 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/rhigh.sym} 780 200 0 0 {name=RCN1 w=0.5e-6 l=24e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 170 0 1 {name=p15 lab=VDDH}
@@ -69,7 +69,7 @@ N 600 300 600 330 {lab=NB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 330 0 0 {name=MNBIAS w=16e-6 l=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 360 0 1 {name=p16 lab=VSS}
 C {lab_pin.sym} 640 330 0 1 {name=p17 lab=VSS}
-T {VCN: a VGS at the turn-around's density plus about 0.4 V} 500 270 0 1 0.25 0.25 {}
+T {VCN: a VGS at the turn-around's density plus about 0.45 V} 500 270 0 1 0.25 0.25 {}
 N 340 400 780 400 {lab=VCN}
 N 780 400 860 400 {lab=VCN}
 
