@@ -13,12 +13,13 @@ alter vddh dc = 2.625
 * each state's largest VCE of both devices in both halves, kept in variables because vectors die
 * with their plot; the arithmetic carries a NaN through
 
-* EN low: code 16 with the half units off, IREF from 0 to 100 uA
-dc iref 0 100u 2u
+* EN low: code 16 with the half units off, IREF from 100 uA down to 0, since each point starts
+* from the last and the unbiased mirrors give the operating point search nothing to hold on to
+dc iref 100u 0 -2u
 let vce = max(max(v(xlna.c2p) - v(xlna.xstage2.xp), v(xlna.c2n) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2p), v(xlna.xstage2.xn) - v(xlna.e2n)))
 let top = vecmax(vce)
 set iref_max = $&top
-let top = vce[length(vce) - 1]
+let top = vce[0]
 set codes_max = $&top
 
 * code 0, then code 31 with the half units on: the ends of the search
@@ -46,13 +47,16 @@ alter vdd dc = 0
 foreach source vd1n0 vd1n1 vd1n2 vd1n3 vd1n4 vh1n vd2n0 vd2n1 vd2n2 vd2n3 vd2n4 vh2n
   alter $source dc = 0
 end
-dc iref 0 100u 50u
+dc iref 100u 0 -50u
 let vce = vecmax(max(max(v(xlna.c2p) - v(xlna.xstage2.xp), v(xlna.c2n) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2p), v(xlna.xstage2.xn) - v(xlna.e2n))))
 set vdd_off_max = $&vce
 
 echo "vce_codes_max_v = $codes_max"
 echo "vce_iref_max_v = $iref_max"
 echo "vce_vdd_off_max_v = $vdd_off_max"
+
+* ngspice 45 can crash while it frees this circuit after the last alter, so leave before that
+quit 0
 .endc
 
 .end

@@ -135,3 +135,38 @@ Retune on the extracted core
    100 pH and the output primary from 340 to 260 pH. On the extracted core S21 is now 19.8 dB at
    slow_hot and 26.1 dB at typ, NF at most 6.06 dB, S11 at most -10.9 dB and S22 at most -8.1 dB
    (rf bench at the five corners).
+
+Trim window off centre
+   Codes 9 to 14 trimmed because the turn-around mirror gained 4.15 to 4.37 instead of 4 (its diode
+   sits near 0.8 V and its copy at 1.4 to 1.9 V) and the PMOS mirror 10.05 to 10.29 instead of 10.
+   Both mirrors are now low-voltage cascodes whose gates come from VDDH branches of an hv diode and
+   rhigh resistors (about 20 uA each), so diode and copy see the same drain voltage. The gains came
+   to 4.01 to 4.03 and 10.00 to 10.02. The DAC floor went from 94 to 96 units (48 LSB) to centre
+   code 16 with the half unit at 8 mA at typ, and the bias branches add 0.35 mW.
+
+DAC headroom
+   The idac5 bench held OUT at 0.6 V while the turn-around diode sat at 0.73 to 0.93 V, and at
+   slow_hot code 31 left the source 23 mV above saturation. The bench now loads the DAC with a real
+   bias_replica, and the turn-around is 80 um at 0.5 um (two 40 um units), which lowers OUT by about
+   110 mV. The headroom row reads the rise of OUT that costs 1 % of the current, because ngspice
+   cannot address vector instance names (XMSRCB4[3]) with ``@device[param]``.
+
+Switch kick on PBIAS
+   Idle DAC units dumped to VSS, so each switching unit's drain jumped about 0.3 V, and the charge
+   reached PBIAS through the sources' gate-drain overlap (0.116 mV kick, a 30 ns tail at
+   slow_cold). Idle units now dump into an hv diode at the turn-around's current density, which sits
+   near OUT. The kick fell to about 0.02 mV and the settling time constant to 3.8 to 5.5 ns. About
+   0.2 % of a step is still left at 50 ns, from the PMOS cascode gate node, which the output step
+   kicks by 27 mV.
+
+Chip bench cost of separate units
+   Drawing every matched unit on its own (the iref_dist mirror, the DAC sources, the replica mirrors
+   and rppd) took the chip bench from 75 s to about 7 minutes of one thread at typ. We keep the
+   units, because a shared draw under ``m=`` misstates the spread, and CI runs the 21 chip runs
+   eight at a time.
+
+ngspice crash on exit in the stress bench
+   The stress bench printed every figure and then ngspice 45 died with a segmentation fault while
+   freeing the circuit, after the alters that take VDD and the logic inputs to 0. The deck ends with
+   ``quit 0`` after its last echo. The operating points from IREF 0 upward also failed to converge
+   once the replica mirrors were cascoded, so the sweep now runs from 100 uA down.

@@ -81,20 +81,25 @@ covers it and where it stands now.
    * - R4
      - The trim window is off centre: codes 9 to 14 trim, because the VDDH mirrors' output
        conductance adds current.
-     - (pending the bias work)
-     - chip bench at every corner.
-     - Open.
+     - Both replica mirrors are low-voltage cascodes fed from VDDH, and the DAC floor is 96 units
+       (48 LSB), so code 16 with the half unit gives 8 mA at typ.
+     - window bench (codes 0, 16 with the half unit, 31) and chip bench at every corner.
+     - Code 0 gives -23 to -27 %, code 31 +20 to +24 %, code 16 with the half unit within 2.3 %
+       (window bench, schematic). The chip bench trims to codes 15 to 17.
    * - R5
      - The idac5 bench holds OUT at 0.6 V, while the turn-around diode sits at 0.73 to 0.93 V, and
        at slow_hot code 31 the source has 23 mV of headroom.
-     - (pending the bias work)
-     - idac5 bench rows.
-     - Open.
+     - The idac5 bench loads each DAC with a real bias_replica. The turn-around is 80 um wide at
+       0.5 um, which lowers OUT by about 110 mV.
+     - row idac5_headroom (at least 50 mV) at every corner.
+     - 80 mV at slow_cold and 168 mV at typ (idac5 bench, schematic).
    * - R6
      - An 8-LSB step leaves 0.59 % at 50 ns at slow_cold, from the code switches kicking PBIAS.
-     - (pending the bias work)
-     - settling row at every corner.
-     - Open.
+     - Idle units dump into a diode beside OUT instead of VSS, so a switching unit's drain no longer
+       jumps and the kick on PBIAS fell from 0.116 mV to about 0.02 mV.
+     - row bias_settling (at most 10 ns) at every corner.
+     - 3.8 to 5.5 ns over the corners, with 0.15 to 0.27 % left at 50 ns from the new cascode gate
+       node (idac5 bench, schematic).
    * - R7
      - The output transformer resonated near 100 GHz, and S22 was about -0.9 dB in the band.
      - 1 kohm rppd across the cascode collectors and a 340 pH to 65 pH transformer.
