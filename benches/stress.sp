@@ -1,6 +1,8 @@
 * Fogwend stage-2 VCE at VDDH 2.625 V: codes 0, 16 and 31, IREF from 0 to 100 uA, and VDDH without VDD
 .include $ROOT/benches/lna_fixture.spice
 .options method=gear reltol=1e-4
+* 1 Tohm from every node: the unbiased states leave nodes that only a junction leakage defines
+.options rshunt=1e12
 
 .control
 set num_threads=1
