@@ -24,99 +24,42 @@ set y_bn {-6.9 -6.1}
 set y_ep {1.3 2.1}
 set y_en {-2.1 -1.3}
 
-# tail column: four blocks on the row's axis, sharing their guard rings
-lassign [extent $tail_cell] ring_x ring_y
-set hw [expr {$ring_x + 0.18}]
-set hh [expr {$ring_y + 0.18}]
-set block [expr {2 * $ring_y}]
-set unit [expr {$tail_w + 0.48}]
-set per_block [expr {$tail_units / 4}]
-for {set k 0} {$k < 4} {incr k} {
-    set y [expr {0.2 + ($k - 1.5) * $block}]
-    place $tail_cell 0 $y
-    rect m2 [expr {-$hw + 0.11}] [expr {$y + $tail_l / 2 + 0.055}] [expr {$hw - 0.81}] [expr {$y + $tail_l / 2 + 0.425}]
-    for {set u 0} {$u < $per_block} {incr u} {
-        set x [expr {($u - ($per_block - 1) / 2.0) * $unit}]
-        rect m1 [expr {$x - $tail_w / 2 + 0.02}] [expr {$y - $hh + 0.1}] [expr {$x + $tail_w / 2 - 0.02}] [expr {$y - $tail_l / 2 - 0.095}]
-    }
-}
-set col_top [expr {0.2 + 1.5 * $block + $hh}]
-set col_bottom [expr {0.2 - 1.5 * $block - $hh}]
-rect m2 [expr {-$hw + 0.11}] [expr {$col_bottom + 0.5}] [expr {-$hw + 0.51}] [expr {$col_top - 0.5}]
-pin TAIL m2 [expr {-$hw + 0.11}] -0.2 [expr {-$hw + 0.51}] 0.2
-pin VSS m1 -0.5 [expr {$col_top - 0.26}] 0.5 [expr {$col_top - 0.1}]
+# tail column on the row's axis, base feed below it
+lassign [tail_column $tail_cell $tail_w $tail_l $tail_units top] hw col_top col_bottom
+base_feed $base_cell $base_l $col_bottom
 
-# base feed resistor below the column, its ring tied to the column's
-lassign [extent $base_cell] base_x base_y
-set base_hh [expr {$base_y + 0.18}]
-set yb [expr {$col_bottom - 1.0 - $base_hh}]
-place $base_cell 0 $yb
-rect m1 -0.3 [expr {$yb + $base_hh - 0.26}] 0.3 [expr {$col_bottom + 0.26}]
-pin BCT m2 -0.5 [expr {$yb + $base_l / 2 + 0.055}] 0.5 [expr {$yb + $base_l / 2 + 0.425}]
-pin VB m2 -0.5 [expr {$yb - $base_l / 2 - 0.425}] 0.5 [expr {$yb - $base_l / 2 - 0.055}]
-
-# HBT row: the right half mirrors the left with P and N exchanged
-set devices {}
-for {set k 0} {$k < 4} {incr k} {
-    set x [expr {$hw + 1.0 + 3.35 + (3 - $k) * $pitch}]
-    set side [lindex $left $k]
-    lappend devices [list -$x $side] [list $x [expr {$side eq "P" ? "N" : "P"}]]
-}
+# HBT row
 set xs(P) {}
 set xs(N) {}
-foreach device $devices {
+foreach device [hbt_row $hw $pitch $left] {
     lassign $device x side
     lappend xs($side) $x
-    place npn13G2 $x 0
     if {$side eq "P"} {
-        set c $y_cp; set b $y_bp; set e $y_ep
+        common_emitter $x P $y_cp $y_bp $y_ep
     } else {
-        set c $y_cn; set b $y_bn; set e $y_en
+        common_emitter $x N $y_cn $y_bn $y_en
     }
-    set x1 [expr {$x - 0.4}]
-    set x2 [expr {$x + 0.4}]
-
-    # collector up, base down, emitter up to its own bus on Metal4
-    rect m1 $x1 1.05 $x2 [lindex $c 1]
-    stack 1 3 $x1 [lindex $c 0] $x2 [lindex $c 1]
-    rect m1 $x1 [lindex $b 0] $x2 -1.05
-    stack 1 3 $x1 [lindex $b 0] $x2 [lindex $b 1]
-    stack 2 3 [expr {$x - 0.6}] -0.6 [expr {$x + 0.6}] 0.6
-    if {$side eq "P"} {
-        rect m3 $x1 0 $x2 [lindex $e 1]
-    } else {
-        rect m3 $x1 [lindex $e 0] $x2 0
-    }
-    stack 3 4 $x1 [lindex $e 0] $x2 [lindex $e 1]
-}
-proc span {values} {
-    set sorted [lsort -real $values]
-    list [lindex $sorted 0] [lindex $sorted end]
 }
 lassign [span $xs(P)] p_first p_last
 lassign [span $xs(N)] n_first n_last
 
 # neutralization over the column: XCNEUTP from CP to BN on the left, XCNEUTN from CN to BP
-# on the right. Both straps reach the outer tracks, so the two sides are mirror images.
+# on the right, mirror images of each other
 set plate [expr {$cneut / 2 + 0.6}]
 set x_cap [expr {$plate + 1.0}]
 set y_cap 0.2
 set tm1_top [expr {[lindex $y_cn 1] + 0.3}]
 foreach {x_c c b} [list -$x_cap $y_cp $y_bn $x_cap $y_cn $y_bp] {
-    place $cap_cell $x_c $y_cap
-    rect m6 [expr {$x_c - 0.82}] $y_cap [expr {$x_c + 0.82}] $tm1_top
-    rect m5 [expr {$x_c - 0.5}] [lindex $y_bn 0] [expr {$x_c + 0.5}] $y_cap
-    stack 3 6 [expr {$x_c - 0.5}] [lindex $c 0] [expr {$x_c + 0.5}] [lindex $c 1]
-    stack 3 5 [expr {$x_c - 0.5}] [lindex $b 0] [expr {$x_c + 0.5}] [lindex $b 1]
+    neutralization $cap_cell $x_c $y_cap $tm1_top $c $b [lindex $y_bn 0]
 }
 
 # buses
-rect m3 [expr {$p_first - 0.4}] [lindex $y_cp 0] [expr {$p_last + 0.4}] [lindex $y_cp 1]
-rect m3 [expr {$n_first - 0.4}] [lindex $y_cn 0] [expr {$n_last + 0.4}] [lindex $y_cn 1]
-rect m3 [expr {$p_first - 0.4}] [lindex $y_bp 0] [expr {$p_last + 0.4}] [lindex $y_bp 1]
-rect m3 [expr {$n_first - 0.4}] [lindex $y_bn 0] [expr {$n_last + 0.4}] [lindex $y_bn 1]
-rect m4 [expr {$p_first - 0.4}] [lindex $y_ep 0] [expr {$p_last + 0.4}] [lindex $y_ep 1]
-rect m4 [expr {$n_first - 0.4}] [lindex $y_en 0] [expr {$n_last + 0.4}] [lindex $y_en 1]
+bus m3 $y_cp $p_first $p_last
+bus m3 $y_cn $n_first $n_last
+bus m3 $y_bp $p_first $p_last
+bus m3 $y_bn $n_first $n_last
+bus m4 $y_ep $p_first $p_last
+bus m4 $y_en $n_first $n_last
 
 pin CP m3 -1 [lindex $y_cp 0] 1 [lindex $y_cp 1]
 pin CN m3 -1 [lindex $y_cn 0] 1 [lindex $y_cn 1]
