@@ -8,7 +8,7 @@ by an HBT replica fed from a 5-bit current DAC, and a StrongARM comparator with 
 approximation controller (SystemVerilog) trims both DACs after enable.
 
 ```
-RFIN -Cin- balun -Lb- [CE pair, cross-coupled cmim] -xfmr- [cascode, cross-coupled cmim] -xfmr- RFOUTP/N
+RFIN -Cin- balun -Csec- -Lb- [CE pair, cross-coupled cmim] -xfmr- [cascode, cross-coupled cmim] -xfmr- RFOUTP/N
                           |  tail rppd                        |  tail rppd   VCAS <- cascode_bias
                       bias_replica 1 <- idac5 <- iref_dist -> idac5 -> bias_replica 2
                           RT1, RT2, VREF -> cmp_mux -> strongarm -> fogwend_cal (d_cosim)
@@ -16,42 +16,65 @@ RFIN -Cin- balun -Lb- [CE pair, cross-coupled cmim] -xfmr- [cascode, cross-coupl
 
 ## Results
 
-All figures are from the schematic: transistors with the coils as lumped models, nothing drawn or
-extracted yet. The chip figures come from `signoff sim signoff/fogwend.toml chip --corner CORNER`,
-the whole circuit in one transient with the calibration logic in d_cosim. The rf figures come from
-`signoff sim signoff/fogwend.toml rf --corner CORNER`, trimmed by the bench's own bit search. CI's
-`signoff run` repeats both at every corner.
+The two RF stages (lna_stage1, lna_stage2) are drawn in Magic and simulated as their C-only
+extraction. Everything else is schematic: the bias cells, DACs, comparator and the coils, which stay
+lumped models at the stages' ports. Every figure below comes from the CI run on a clean clone
+(`signoff run signoff/fogwend.toml`, report in build/signoff/fogwend), and the same bench at one
+corner is `signoff sim signoff/fogwend.toml BENCH --corner CORNER`. The chip bench is the whole
+circuit in one transient with the calibration logic in d_cosim. The rf bench trims by its own bit
+search and then runs S-parameters and .noise.
 
 | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot | Limit | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Transient gain at 83.5 GHz, dB | 23.1 | 21.9 | 18.0 | 27.2 | 23.9 | at least 14 | chip |
-| Supply power after ready, mW | 54.4 | 50.7 | 50.5 | 57.4 | 57.7 | at most 62 (typ) | chip |
+| Transient gain at 83.5 GHz, dB | 26.0 | 23.8 | 19.7 | 31.4 | 27.7 | at least 14 | chip |
+| Supply power after ready, mW | 53.7 | | | | | at most 62 (typ) | chip |
 | Ready after enable, cycles | 23 | 23 | 23 | 23 | 23 | at most 40 | chip |
-| Stage 1 current error after trim, % | 1.6 | 0.1 | 1.0 | 2.1 | 2.5 | at most 6 | chip |
-| Stage 2 current error after trim, % | 1.5 | 0.3 | 1.1 | 2.2 | 2.6 | at most 6 | chip |
-| Same before trim (code 16), stage 1 and 2, % | 3.9, 3.8 | 0.9, 1.1 | 0.3, 0.4 | 7.8, 7.8 | 8.1, 8.2 | printed only | chip |
-| Trimmed codes, both stages | 14 | 16 | 15 | 12 | 12 | 0 to 31 | chip |
-| Cascode VCE, common-base and common-emitter, V | 1.14, 1.08 | 1.14, 0.94 | 1.12, 0.97 | 1.17, 1.19 | 1.15, 1.21 | at most 1.3 (own rows) | chip |
-| S21 at 83.5 GHz, dB | 23.2 | 22.0 | 18.1 | 27.3 | 24.0 | at least 14 | rf |
-| S11, 81 to 86 GHz, dB | -12.8 | -12.5 | -12.3 | -7.8 (unmet) | -8.3 | at most -8 | rf |
-| NF, 81 to 86 GHz, dB | 5.5 | 5.9 | 7.6 (unmet) | 4.3 | 5.6 | at most 7.5 | rf |
-| Rollett k, 1 to 200 GHz, codes 0 and 31 | 19.4 | 21.1 | 30.8 | 12.2 | 15.8 | above 1 | rf |
-| Determinant, same sweep | 0.94 | 0.93 | 0.93 | 0.94 | 0.94 | below 1 | rf |
-| Common-mode conductance at resonance, stage-1 bases, stage-2 bases, stage-2 collectors, mS | 5.3, 5.3, 6.3 | 4.9, 4.9, 7.5 | 4.9, 4.9, 8.3 | 5.8, 5.9, 4.8 | 5.7, 5.8, 5.2 | above 0 (own rows) | cmstab |
+| Stage 1 current error after trim, % | 0.05 | 1.59 | 1.51 | 0.86 | 0.17 | at most 6 | chip |
+| Stage 2 current error after trim, % | 0.98 | 0.41 | 0.01 | 1.44 | 1.07 | at most 6 | chip |
+| Same before trim (code 16 with the half unit), stage 1 and 2, % | 2.4, 1.7 | 3.8, 1.2 | 3.8, 0.8 | 1.5, 3.8 | 1.0, 4.9 | printed only | chip |
+| Cascode VCE in the chip transient, common-base and common-emitter, V | 1.16, 1.06 | 1.09, 0.96 | 1.13, 0.94 | 1.22, 1.15 | 1.23, 1.13 | at most 1.3 (own rows) | chip |
+| S21 at 83.5 GHz, dB | 26.1 | 23.9 | 19.8 | 31.5 | 27.8 | at least 14 | rf |
+| S11, 81 to 86 GHz, dB | -13.1 | -10.9 | -11.8 | -12.3 | -12.9 | at most -8 | rf |
+| NF, 81 to 86 GHz, dB | 4.29 | 4.59 | 6.06 | 3.43 | 4.53 | at most 7.5 (stretch 6) | rf |
+| S22, 81 to 86 GHz, dB | -10.4 | -13.4 | -15.0 | -8.1 | -8.5 | stretch, at most -6 | rf |
+| Rollett k, 1 to 200 GHz, codes 0 and 31 | 48 | 44 | 57 | 44 | 53 | above 1 | rf |
+| Determinant, same sweep | 0.92 | 0.92 | 0.92 | 0.92 | 0.92 | below 1 | rf |
+| Largest HBT self-heating at the trimmed point, K | 13.1 | 12.2 | 12.6 | 13.8 | 13.9 | at most 25 (own row) | rf |
+| Common-mode conductance, stage-1 bases, stage-2 bases, stage-2 collectors, mS | 5.3, 5.3, 5.0 | 4.9, 4.9, 6.2 | 4.8, 4.9, 6.9 | 5.8, 5.9, 3.8 | 5.7, 5.8, 4.1 | above 0 (own rows) | cmstab |
+| Stage-2 VCE at VDDH 2.625 V, codes 0, 16 and 31, V | 1.24 | 1.23 | 1.26 | 1.23 | 1.24 | at most 1.3 (own row) | stress |
+| Same, IREF swept from 0 to 100 uA, V | 1.319 | 1.319 | 1.320 | 1.318 | 1.319 | at most 1.3, unmet (listed) | stress |
+| Same, VDDH up with VDD at 0, V | 1.319 | 1.319 | 1.320 | 1.318 | 1.320 | at most 1.3, unmet (listed) | stress |
+| Stage current at code 0 and 31, stage 1, % of 8 mA | -27, +20 | -28, +18 | -28, +18 | -27, +21 | -26, +21 | printed only | window |
+| DAC headroom at code 31, mV | 168 | 80 | 97 | 218 | 271 | at least 50 (own row) | idac5 |
+| Bias settling time constant, ns | 4.4 | 4.8 | 5.5 | 3.8 | 4.0 | at most 10 | idac5 |
+| StrongARM offset, mV | 2.2 | 0.6 | 0.5 | 2.9 | 2.8 | at most 9 (own row) | strongarm_offset |
 
-In the 16-sample mismatch run at typ (`signoff sim signoff/fogwend.toml chip --corner typ`) the
-worst trimmed errors are 4.6 % for stage 1 and 4.5 % for stage 2, against 6 %. The device bench gives
-U of 13.7 dB at typ and 10.8 dB at slow_hot, and NFmin of 2.4 dB and 3.5 dB, for four Nx=1 instances
-at 4 mA. The strongarm bench decides +2.4 mV and -2.4 mV correctly at every corner.
+In the 16-sample mismatch run at typ the worst trimmed errors are 3.5 % for stage 1 and 3.8 % for
+stage 2, against 6 %, and before trim 7.2 % and 6.1 %. Within a stage one device can carry up to
+24 % (stage 1) and 29 % (stage 2) more or less than the stage's mean, from the kit's 10 % sigma
+emitter area per instance. The rows judge the summed current, which sets gain and noise. The
+StrongARM offset over the same 16 samples reaches 7.3 mV with a sigma of 3.6 mV. The device bench
+gives U of 13.7 dB at typ and 10.8 dB at slow_hot, and NFmin of 2.4 dB and 3.5 dB, for four Nx=1
+instances at 4 mA.
 
-The cmstab bench drives both sides of a plane with equal currents and takes the least real part of
-the common-mode admittance where its imaginary part crosses zero, DC included (`signoff sim
-signoff/fogwend.toml cmstab --corner CORNER`, codes 0 and 31). A positive figure means no
-common-mode resonance seen there can start by itself. The 95 ohm centre-tap base resistors give most
-of the margin.
+The stage-2 VCE rows with no stage current (IREF absent, VDDH before VDD) stay unmet. With no
+current the two VCEs sum to VDDH, so at 2.625 V one of them is at least 1.3125 V. The cascode base
+tracks the stage-2 replica, which holds both devices to 1.26 V or less whenever the stage conducts
+(design notes, "Cascode split without bias current").
 
-The model, the logic's sign-off benches, the layout and the datasheet are not built yet. Every row that is not met, and every part not built, is listed in
-`signoff/pending`.
+`signoff run signoff/fogwend_core.toml` judges the drawn stages alone and passes: zero DRC errors in
+the kit's KLayout deck, an LVS match and extraction for both cells, each stage's gain at 83.5 GHz
+between 100 ohm terminations at every corner (at least 4.9 dB and 5.9 dB at slow_hot), and both
+planted faults caught by LVS.
+
+![lna_stage1](doc/img/lna_stage1.png)
+
+The runs outside CI (`make crossings`, about 5 minutes) are in runs/crossings.txt: the short benches
+at the range crossings, the supply-order runs, the IREF-absent runs and the IREF-late run. They
+were last made before the bias work of R4 to R6 merged, on the schematic stages.
+
+The model, the logic's sign-off benches, the stock flow and the datasheet are not built yet. Every
+row that is not met, and every part not built, is listed in `signoff/pending`.
 
 ## Commands
 
@@ -68,15 +91,20 @@ Run the tests (the measurement scripts and the calibration logic):
 
     make test
 
-CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run signoff/fogwend.toml`.
-On a clean clone with 8 cores the whole run took 270 s, with the chip bench at five corners and in
-16 mismatch samples at typ.
+CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on
+signoff/fogwend.toml and signoff/fogwend_core.toml. On a clean clone with 8 cores the whole run took
+1513 s, with the chip bench (about 7 minutes of one thread a run) at five corners and in 16 mismatch
+samples at typ.
+
+The drawn cells' pictures come from `make layout-pictures`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
-| xschem | leaf schematics; the RF and bias leaves are written by tools/leaves.py |
+| xschem | leaf schematics, edited by hand in xschem; `make lvs-netlists` writes the drawn cells' LVS netlists without the wire-load estimates |
+| layout | one Magic script per drawn cell and their shared drawing procedures |
+| runs | runs outside CI and their results |
 | spice | coil models and the hand-written amplifier and top-level netlists above the leaves |
 | rtl | calibration controller and its d_cosim wrapper |
 | benches | ngspice testbenches of the sign-off |
