@@ -49,4 +49,5 @@ clean:
 # runs outside CI; the results file is committed
 .PHONY: crossings
 crossings: all
+	signoff extract signoff/fogwend_core.toml $(DRAWN)
 	$(PYTHON) runs/crossings.py

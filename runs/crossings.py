@@ -23,7 +23,8 @@ CROSSINGS = {
     "slow_devices_fast_passives": dict(mos="ss", hbt="wcs", res="bcs", cap="bcs", temp=85, vdd=1.14, vddh=2.375),
     "fast_devices_slow_passives": dict(mos="ff", hbt="bcs", res="wcs", cap="wcs", temp=-20, vdd=1.26, vddh=2.625),
 }
-SHORT_BENCHES = ["strongarm", "strongarm_offset", "idac5", "rf", "stress", "cmstab"]
+SHORT_BENCHES = ["strongarm", "strongarm_offset", "idac5", "window", "rf", "stress", "cmstab"]
+DRAWN = ["lna_stage1", "lna_stage2"]
 
 # chip bench variants: VDDH first with VDD and IREF 1 us later, IREF absent, IREF after EN
 CHIP_RUNS = [
@@ -153,9 +154,14 @@ def main():
                                     vddh=corner["params"]["vddh"]) for corner in limits["corner"]}
     WORK.mkdir(parents=True, exist_ok=True)
     spiceinit(WORK / "init")
-    netlists = sorted((ROOT / "build" / "netlist").glob("*.spice"))
-    if not netlists:
-        sys.exit("crossings: no netlists in build/netlist; run make netlists first")
+    # the drawn stages as extracted (signoff extract), the other leaves as schematics
+    netlists = []
+    for path in sorted((ROOT / "build" / "netlist").glob("*.spice")):
+        extracted = ROOT / "build" / "extracted" / path.name
+        netlists.append(extracted if path.stem in DRAWN else path)
+    missing = [path for path in netlists if not path.is_file()]
+    if not netlists or missing:
+        sys.exit(f"crossings: netlists missing ({missing or 'build/netlist is empty'})")
     (WORK / "cells.spice").write_text("\n".join(path.read_text() for path in netlists))
 
     jobs = [(name, corner, bench, None, None) for name, corner in CROSSINGS.items() for bench in SHORT_BENCHES]
@@ -165,7 +171,7 @@ def main():
         results = list(pool.map(lambda job: run(*job), jobs))
 
     table = rows()
-    out = ["# Written by runs/crossings.py (make crossings); schematic netlists of build/netlist.",
+    out = ["# Written by runs/crossings.py (make crossings); the drawn stages extracted, the other leaves schematic.",
            "# Every figure the benches print, and the bound rows of signoff/fogwend.toml and the limits.",
            ""]
     failed = 0
