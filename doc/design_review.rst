@@ -16,12 +16,13 @@ covers it and where it stands now.
      - At slow_hot fT and fmax fall by about a quarter, and two neutralized stages lose about 5 dB.
      - Typical design aims at 20 dB or more, both stages tuned high, Nx from a U and NFmin sweep.
      - rf bench at slow_hot; device bench (U, NFmin at 4 mA).
-     - rf bench: 18.1 dB at slow_hot, 23.2 dB at typ. Chip bench: 18.0 dB at slow_hot. Device rows: U 10.8 dB and NFmin 3.5 dB at slow_hot (schematic).
+     - rf bench: 19.8 dB at slow_hot, 26.1 dB at typ. Chip bench: 19.7 dB at slow_hot (extracted stages, CI run). Device rows: U 10.8 dB and NFmin 3.5 dB at slow_hot.
    * - F2
      - A NAND latch behind a PMOS StrongARM reads "above" on every bit.
      - NOR set-reset latch, read one cycle after the strobe.
      - strongarm bench at +2.4 and -2.4 mV.
-     - strongarm rows met at every corner. Offset sigma 3.4 mV over 20 samples, not yet a row (listed).
+     - strongarm rows met at every corner. The strongarm_offset bench gives 0.5 to 2.9 mV over the
+       corners and at most 7.3 mV (sigma 3.6 mV) over 16 samples, against its 9 mV row.
    * - F3
      - IREF sourced into a PMOS diode leaves everything off.
      - The bench draws IREF out of the pin.
@@ -31,27 +32,29 @@ covers it and where it stands now.
      - Truncating search and base-current drop push the trimmed error past 6 %.
      - Half-unit cell with READY, four-instance replica, base rppd under 2 mV of drop.
      - bias rows with 16 mismatch samples.
-     - Chip bench: at most 2.6 % over the corners; 4.6 % and 4.5 % worst over 16 mismatch samples at typ (schematic).
+     - Chip bench: at most 1.6 % over the corners; 3.5 % and 3.8 % worst over 16 mismatch samples at typ (extracted stages, CI run).
    * - F5
      - NF reads 0.7 dB low at 85 C if the source is referred to the simulation temperature.
      - Noise-figure script refers the source to 290 K.
      - nf row at slow_hot; script test with an attenuator at 85 C.
-     - Test passes. NF at slow_hot is 7.6 dB (unmet, listed).
+     - Test passes. NF at slow_hot is 6.06 dB on the extracted core (CI run).
    * - F6
      - A calibration transient with TMAX from a 0.5 ps step takes hours.
      - TMAX 1 ns, fine steps only in the tone window.
      - chip bench run time.
-     - Chip bench: about 85 s of one thread at typ, 25,000 time points, with 0.5 ps steps only in the tone window.
+     - Chip bench: about 7 minutes of one thread at typ with every matched unit drawn on its own, 25,000 time points, with 0.5 ps steps only in the tone window. CI takes about 25 minutes on 8 cores.
    * - F7
      - VCAS from VDDH alone leaves the stage-2 device with an open base near 1.9 V.
      - VCAS stack fed only while stage 2 is biased.
      - runs with VDDH first and with IREF absent.
-     - Replaced: the stack's switch held VCAS back at power-up (see R3). The replica base node now has a 10 kohm hold resistor, so an unbiased stage has a defined base. The supply-order runs are not made yet (listed).
+     - Replaced: the stack's switch held VCAS back at power-up (see R3). The replica base node now has a 10 kohm hold resistor, so an unbiased stage has a defined base. The supply-order and IREF-absent runs (make crossings, stress bench) are covered under R3.
    * - F8
      - With IREF late the codes settle anywhere within the trim range.
      - IREF and supplies settled 100 ns before EN, stated in the datasheet.
      - IREF-late run of the chip bench.
-     - Not run yet.
+     - make crossings, IREF 500 ns after EN: stage 1 trims to code 0 and reads 20 % low at typ.
+       The start-up sequence requires IREF settled 100 ns before EN (listed until the datasheet
+       states it).
    * - R1
      - VCAS one VBE plus IR above VSS leaves the common-base device above 1.3 V at fast corners and with EN low.
      - VCAS is now two VBE plus 0.7 of the rest of VDDH, so the split tracks the supply.
@@ -104,22 +107,24 @@ covers it and where it stands now.
      - The output transformer resonated near 100 GHz, and S22 was about -0.9 dB in the band.
      - 1 kohm rppd across the cascode collectors and a 340 pH to 65 pH transformer.
      - rf bench row s22_stretch.
-     - S22 at most -9.7 dB at every corner, gain up 2.5 dB at typ (rf bench, schematic).
+     - S22 at most -8.1 dB at every corner on the extracted core after its retune (rf bench, CI run).
    * - R8
      - ngspice prints "The temperature limiting function received NaN" in every rf run.
      - Traced to the first Newton steps of npn13G2's VBIC model from the all-zero start, with any
        group of HBTs and with self-heating off. The final operating point is clean.
      - rf bench row hbt_rise (largest thermal node at the trimmed point, NaN carried through).
-     - At most 13.9 K at every corner (rf bench, schematic).
+     - At most 13.9 K at every corner (rf bench, extracted core, CI run).
    * - R9
      - The bias rows sum all eight devices of a stage, and in the mismatch run one device times
        four reads -14.5 to +11.9 % of its half.
      - The chip bench prints each stage's largest device deviation beside the bias rows.
      - rows bias_stage1_device_spread and bias_stage2_device_spread, nominal and 16 samples.
-     - Printed; the rows bound the summed current, which sets gain and noise.
+     - Printed from the rf bench's trimmed point: up to 24 % (stage 1) and 29 % (stage 2) in the
+       16-sample run at typ. The rows bound the summed current, which sets gain and noise.
    * - M1
      - NF at slow_hot 7.56 dB and S11 at fast_cold -7.76 dB with the first input match.
      - A capacitor across the balun secondary shares the magnetizing current with the primary
        capacitor, and the base coils shrink to 50 pH.
      - rf bench rows nf and s11.
-     - NF at most 6.13 dB (slow_hot) and S11 at most -13.3 dB at every corner (schematic).
+     - NF at most 6.06 dB (slow_hot) and S11 at most -10.9 dB at every corner on the extracted core
+       (rf bench, CI run). The schematic gave 6.13 dB and -13.3 dB before the retune.
