@@ -71,7 +71,8 @@ planted faults caught by LVS.
 
 The runs outside CI (`make crossings`, about 5 minutes) are in runs/crossings.txt: the short benches
 at the range crossings, the supply-order runs, the IREF-absent runs and the IREF-late run. They
-were last made before the bias work of R4 to R6 merged, on the schematic stages.
+were made on the extracted stages with the final bias cells. They show one more miss, S11 of -7.2 dB
+with fast devices and slow passives at -20 C, which is listed.
 
 The model, the logic's sign-off benches, the stock flow and the datasheet are not built yet. Every
 row that is not met, and every part not built, is listed in `signoff/pending`.
