@@ -69,7 +69,7 @@ planted faults caught by LVS.
 
 ![lna_stage1](doc/img/lna_stage1.png)
 
-The runs outside CI (`make crossings`, about 5 minutes) are in runs/crossings.txt: the short benches
+The runs outside CI (`make crossings`, about 30 minutes on 4 threads) are in runs/crossings.txt: the short benches
 at the range crossings, the supply-order runs, the IREF-absent runs and the IREF-late run. They
 were made on the extracted stages with the final bias cells. They show one more miss, S11 of -7.2 dB
 with fast devices and slow passives at -20 C, which is listed.
