@@ -42,7 +42,7 @@ covers it and where it stands now.
      - A calibration transient with TMAX from a 0.5 ps step takes hours.
      - TMAX 1 ns, fine steps only in the tone window.
      - chip bench run time.
-     - Chip bench: about 7 minutes of one thread at typ with every matched unit drawn on its own, 25,000 time points, with 0.5 ps steps only in the tone window. CI takes about 25 minutes on 8 cores.
+     - Chip bench: about 7 minutes of one thread at typ with every matched unit drawn on its own, 25,000 time points, with 0.5 ps steps only in the tone window. CI takes about 27 minutes on 8 cores.
    * - F7
      - VCAS from VDDH alone leaves the stage-2 device with an open base near 1.9 V.
      - VCAS stack fed only while stage 2 is biased.

@@ -94,7 +94,7 @@ Run the tests (the measurement scripts and the calibration logic):
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on
 signoff/fogwend.toml and signoff/fogwend_core.toml. On a clean clone with 8 cores the whole run took
-1513 s, with the chip bench (about 7 minutes of one thread a run) at five corners and in 16 mismatch
+1601 s, with the chip bench (about 7 minutes of one thread a run) at five corners and in 16 mismatch
 samples at typ.
 
 The drawn cells' pictures come from `make layout-pictures`.
