@@ -1,0 +1,468 @@
+"""Fogwend amplifier model: gain, noise, bias trim and IIP3 from block simulations."""
+
+import argparse
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import skrf
+from scipy.constants import Boltzmann
+
+from fogwend import MeasurementError, result_line, run
+from fogwend.blocks import CHAIN, CODES
+
+T0 = 290.0
+F_CENTRE = 83.5e9
+BAND = (81e9, 86e9)
+TARGET_CURRENT = 8e-3
+STAGES = ("stage1", "stage2")
+
+
+@dataclass
+class Block:
+    """A two-port with its short-circuit noise-current correlation matrix Cy (A^2/Hz)."""
+    name: str
+    network: skrf.Network
+    cy: np.ndarray
+
+    @property
+    def ca(self):
+        # chain-form correlation, series voltage and shunt current at the input
+        abcd = self.network.a
+        transform = np.zeros_like(abcd)
+        transform[:, 0, 1] = abcd[:, 0, 1]
+        transform[:, 1, 0] = 1
+        transform[:, 1, 1] = abcd[:, 1, 1]
+        return transform @ self.cy @ np.conj(transform.transpose(0, 2, 1))
+
+
+@dataclass
+class StageRecord:
+    """A stage block at one DAC code: its two-port, bias point and large-signal sweep."""
+    code: int
+    block: Block
+    collector: float
+    tail: float
+    reference: float
+    drive: np.ndarray
+    output: np.ndarray
+
+
+# Reading the simulations
+
+def read_columns(path, names):
+    """A wrdata file taken with wr_singlescale and wr_vecnames: the scale, then one or two columns a vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+    header = lines[0].split()
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise MeasurementError(f"{path}: garbled number in the data") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(header):
+        raise MeasurementError(f"{path}: expected rows of {len(header)} numbers")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: data not finite")
+
+    columns = {"scale": rows[:, 0]}
+    for name in names:
+        where = [index for index, field in enumerate(header) if field.lower() == name]
+        if len(where) == 2:
+            columns[name] = rows[:, where[0]] + 1j * rows[:, where[1]]
+        elif len(where) == 1:
+            columns[name] = rows[:, where[0]]
+        else:
+            raise MeasurementError(f"{path}: no column {name}")
+    return columns
+
+
+def read_block(path, name, z0):
+    pairs = [(i, j) for i in (1, 2) for j in (1, 2)]
+    names = [f"s_{i}_{j}" for i, j in pairs] + [f"cy_{i}_{j}" for i, j in pairs]
+    columns = read_columns(path, names)
+    frequency = columns["scale"].real
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"{path}: frequencies not increasing")
+    s = np.zeros((len(frequency), 2, 2), complex)
+    cy = np.zeros_like(s)
+    for i, j in pairs:
+        s[:, i - 1, j - 1] = columns[f"s_{i}_{j}"]
+        cy[:, i - 1, j - 1] = columns[f"cy_{i}_{j}"]
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=z0, name=name)
+    return Block(name, network, cy)
+
+
+def read_values(path, prefix):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(rf"\s*{prefix}(\w+) = (\S+)\s*", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{path}: garbled value in {line.strip()!r}") from None
+    return values
+
+
+def read_stage(folder, name):
+    folder = Path(folder)
+    values = read_values(folder / f"{name}.log", f"{name}_")
+    records = []
+    for code in CODES:
+        try:
+            collector, tail, reference = (values[f"code{code}_{part}"] for part in ("ic", "vrt", "vref"))
+        except KeyError as missing:
+            raise MeasurementError(f"{folder / name}.log: no {name}_{missing.args[0]} line") from None
+        block = read_block(folder / f"{name}_code{code}.sp", name, 100)
+        sweep = read_columns(folder / f"{name}_code{code}.dc", ["drive", "output"])
+        records.append(StageRecord(code, block, collector, tail, reference, sweep["drive"].real, sweep["output"].real))
+    return records
+
+
+# Two-port noise and gain
+
+def source_admittance(gamma, z0):
+    return (1 - gamma) / (1 + gamma) / z0
+
+
+def noise_factor(ca, admittance):
+    """F = 1 + <|i_n + Ys v_n|^2> / (4 k T0 Gs)."""
+    excess = (ca[..., 1, 1] + abs(admittance) ** 2 * ca[..., 0, 0]
+              + 2 * np.real(admittance * ca[..., 0, 1]))
+    return 1 + excess.real / (4 * Boltzmann * T0 * admittance.real)
+
+
+def output_reflection(s, gamma):
+    return s[..., 1, 1] + s[..., 0, 1] * s[..., 1, 0] * gamma / (1 - s[..., 0, 0] * gamma)
+
+
+def available_gain(s, gamma):
+    return (abs(s[..., 1, 0]) ** 2 * (1 - abs(gamma) ** 2)
+            / (abs(1 - s[..., 0, 0] * gamma) ** 2 * (1 - abs(output_reflection(s, gamma)) ** 2)))
+
+
+def friis(blocks):
+    """Cascaded noise factor. Each block is judged at the source that the blocks ahead of it present."""
+    gamma = np.zeros(len(blocks[0].network.f), complex)
+    factor = np.ones(len(gamma))
+    gain = np.ones(len(gamma))
+    for block in blocks:
+        s = block.network.s
+        z0 = block.network.z0[:, 0].real
+        factor = factor + (noise_factor(block.ca, source_admittance(gamma, z0)) - 1) / gain
+        gain = gain * available_gain(s, gamma)
+        gamma = output_reflection(s, gamma)
+    return factor
+
+
+def cascade(blocks):
+    network = blocks[0].network
+    for block in blocks[1:]:
+        network = network ** block.network
+    return network
+
+
+def at(network, values, frequency):
+    index = np.flatnonzero(np.isclose(network.f, frequency, rtol=1e-9))
+    if len(index) != 1:
+        raise MeasurementError(f"{frequency:.6g} Hz is not a point of the block sweep")
+    return values[index[0]]
+
+
+# Third-order intercept
+
+def third_order(drive, output, order=7):
+    """g1 and g3 of an odd polynomial fit of output current against differential input."""
+    if len(drive) < order + 2:
+        raise MeasurementError("too few points in the large-signal sweep")
+    powers = np.arange(1, order + 1, 2)
+    design = drive[:, None] ** powers[None, :]
+    coefficients, *_ = np.linalg.lstsq(design, output - np.interp(0, drive, output), rcond=None)
+    return coefficients[0], coefficients[1]
+
+
+def intercept_amplitude(g1, g3):
+    """Input amplitude (peak) where the extrapolated third-order product meets the fundamental."""
+    if g3 == 0 or not math.isfinite(g1 / g3):
+        raise MeasurementError("third-order coefficient is zero")
+    return math.sqrt(4 / 3 * abs(g1 / g3))
+
+
+def interface_voltage(front, back, frequency):
+    """Voltage across the interface between two cascades for 1 V of source EMF at port 1.
+    The source and the far load are the ports' own references."""
+    s = at(front, front.s, frequency)
+    gamma_load = at(back, back.s, frequency)[0, 0]
+    source_z0 = front.z0[0, 0].real
+    interface_z0 = front.z0[0, 1].real
+    incident = 1 / (2 * math.sqrt(source_z0))
+    wave = s[1, 0] * incident / (1 - s[1, 1] * gamma_load)
+    return math.sqrt(interface_z0) * wave * (1 + gamma_load)
+
+
+def cascaded_iip3(amplitudes, transfers, source_z0=50.0):
+    """Input IP3 (available source power, W) of stages whose intercepts add in phase."""
+    inverse = 0.0
+    for amplitude, transfer in zip(amplitudes, transfers):
+        emf = amplitude / abs(transfer)
+        inverse += 1 / (emf ** 2 / (8 * source_z0))
+    return 1 / inverse
+
+
+# Bias trim
+
+def lagrange(codes, values, code):
+    """Quadratic through the three simulated codes, elementwise for arrays."""
+    total = 0
+    for index, (anchor, value) in enumerate(zip(codes, values)):
+        weight = 1.0
+        for other_index, other in enumerate(codes):
+            if other_index != index:
+                weight *= (code - other) / (anchor - other)
+        total = total + weight * value
+    return total
+
+
+def search(tail, reference):
+    """The logic's bit search: keep a bit unless the replica tail is then above the reference."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if tail(code + bit) <= reference:
+            code += bit
+    return code
+
+
+def interpolate_stage(records, code):
+    codes = [record.code for record in records]
+    s = lagrange(codes, [record.block.network.s for record in records], code)
+    cy = lagrange(codes, [record.block.cy for record in records], code)
+    first = records[0].block.network
+    network = skrf.Network(frequency=first.frequency, s=s, z0=first.z0, name=first.name)
+    g1, g3 = (lagrange(codes, [third_order(record.drive, record.output)[part] for record in records], code)
+              for part in (0, 1))
+    return Block(first.name, network, cy), g1, g3
+
+
+@dataclass
+class Matching:
+    """Kit matching figures and device counts that set the random part of the trim error."""
+    comparator_offset: float      # V, one sigma, input pair
+    area_sigma: float             # relative, one HBT instance
+    stage_devices: int
+    replica_devices: int
+    resistor_sigma: float         # relative, one rppd unit
+    stage_tail_units: int
+    reference_units: int
+
+
+def bias_error(records, matching, thermal_voltage):
+    """Trim error of a stage's summed current, percent: systematic plus three sigma of the random parts."""
+    codes = [record.code for record in records]
+    reference = np.mean([record.reference for record in records])
+
+    def tail(code):
+        return lagrange(codes, [record.tail for record in records], code)
+
+    def collector(code):
+        return lagrange(codes, [record.collector for record in records], code)
+
+    code = search(tail, reference)
+    trimmed = code + 0.5
+
+    # exact balance point: the stage's current that a perfect trim would leave
+    grid = np.linspace(0, 31, 3101)
+    balance = grid[np.argmin(abs(tail(grid) - reference))]
+    systematic = collector(balance) / TARGET_CURRENT - 1
+    quantization = collector(trimmed) / collector(balance) - 1
+
+    # random parts, as a share of the stage current
+    comparator = matching.comparator_offset / reference
+    area = (thermal_voltage * matching.area_sigma
+            * math.sqrt(1 / matching.stage_devices + 1 / matching.replica_devices)
+            / (reference + thermal_voltage))
+    resistors = matching.resistor_sigma * math.sqrt(1 / matching.stage_tail_units + 1 / matching.reference_units)
+    random = 3 * math.sqrt(comparator ** 2 + area ** 2 + resistors ** 2)
+
+    return {
+        "code": code,
+        "current": collector(trimmed),
+        "systematic_pct": 100 * systematic,
+        "quantization_pct": 100 * quantization,
+        "comparator_pct": 300 * comparator,
+        "area_pct": 300 * area,
+        "resistors_pct": 300 * resistors,
+        "residual_pct": 100 * (abs(systematic + quantization) + random),
+    }
+
+
+# Kit and netlist facts
+
+def subcircuit(netlist_text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends", netlist_text)
+    if match is None:
+        raise MeasurementError(f"the netlist has no subcircuit {name}")
+    return match.group(0)
+
+
+def parameter(line, name):
+    match = re.search(rf"\b{name}=([0-9.eE+-]+)(\w*)", line)
+    if match is None:
+        raise MeasurementError(f"no {name}= in {line.strip()!r}")
+    scale = {"": 1, "u": 1e-6, "n": 1e-9, "p": 1e-12}.get(match.group(2).lower())
+    if scale is None:
+        raise MeasurementError(f"unit {match.group(2)!r} in {line.strip()!r}")
+    return float(match.group(1)) * scale
+
+
+def kit_parameter(path, pattern):
+    # the kit's files carry a few Latin-1 unit signs
+    text = Path(path).read_text(encoding="latin-1")
+    match = re.search(pattern, text)
+    if match is None:
+        raise MeasurementError(f"{path}: no match for {pattern}")
+    return float(match.group(1))
+
+
+def count_devices(body, model):
+    return len(re.findall(rf"(?im)^x\S*\s.*\b{model}\b", body))
+
+
+def matching_from(netlist_path, models_folder):
+    text = Path(netlist_path).read_text()
+    models = Path(models_folder)
+
+    # comparator offset from its input pair, sigma(VT) = A / sqrt(W L) for each device
+    pair = re.search(r"(?im)^xminp\s.*$", subcircuit(text, "strongarm"))
+    if pair is None:
+        raise MeasurementError("strongarm has no input device XMINP")
+    width, length = parameter(pair.group(0), "w"), parameter(pair.group(0), "l")
+    multiplier = parameter(pair.group(0), "m") if re.search(r"\bm=", pair.group(0)) else 1
+    coefficient = kit_parameter(models / "sg13g2_moslv_mismatch.lib", r"sg13g2_lv_pmos_delvto_mm\s*=\s*([0-9.eE+-]+)")
+    offset = math.sqrt(2) * coefficient / math.sqrt(width * length * multiplier * 1e12)
+
+    # HBT area sigma and rppd sheet-resistance sigma, the latter per square micrometre
+    area_sigma = kit_parameter(models / "sg13g2_hbt_mod_mismatch.lib", r"qarea='agauss\(1,\s*([0-9.]+)")
+    sheet_sigma = kit_parameter(models / "resistors_mod_mismatch.lib", r"(?s)\.subckt rppd.*?smm_rsh=([0-9.]+)") / 100
+
+    stage = subcircuit(text, "lna_stage1")
+    replica = subcircuit(text, "bias_replica")
+    reference = subcircuit(text, "iref_dist")
+    tail_units = [line for line in stage.splitlines() if re.match(r"(?i)^x\S*\s+tail\s+vss\s+vss\s+rppd", line.strip())]
+    reference_units = [line for line in reference.splitlines() if re.search(r"(?i)\brppd\b", line) and line.lower().startswith("xrref")]
+    if not tail_units or not reference_units:
+        raise MeasurementError("no tail or reference rppd units found in the netlist")
+    unit = reference_units[0]
+    resistor_sigma = sheet_sigma / math.sqrt(parameter(unit, "w") * 1e6 * parameter(unit, "l") * 1e6)
+
+    return Matching(
+        comparator_offset=offset,
+        area_sigma=area_sigma,
+        stage_devices=count_devices(stage, "npn13G2"),
+        replica_devices=count_devices(replica, "npn13G2"),
+        resistor_sigma=resistor_sigma,
+        stage_tail_units=len(tail_units),
+        reference_units=len(reference_units),
+    )
+
+
+# The whole model
+
+def amplifier(folder, codes=None):
+    """Blocks of the chain, with each stage interpolated to its trimmed code plus the half unit.
+    Returns the blocks, the stage records and the codes used."""
+    folder = Path(folder)
+    passive = {name: read_block(folder / f"{name}.sp", name, [50, 100] if name == "input" else 100)
+               for name in CHAIN if name not in STAGES}
+    records = {name: read_stage(folder, name) for name in STAGES}
+    if codes is None:
+        codes = {}
+        for name in STAGES:
+            stage = records[name]
+            anchors = [record.code for record in stage]
+            reference = np.mean([record.reference for record in stage])
+            codes[name] = search(lambda code: lagrange(anchors, [r.tail for r in stage], code), reference) + 0.5
+    blocks, cubic = [], {}
+    for name in CHAIN:
+        if name in STAGES:
+            block, g1, g3 = interpolate_stage(records[name], codes[name])
+            cubic[name] = (g1, g3)
+            blocks.append(block)
+        else:
+            blocks.append(passive[name])
+    return blocks, records, codes, cubic
+
+
+def figures(blocks, cubic):
+    chain = cascade(blocks)
+    gain = 20 * np.log10(abs(chain.s[:, 1, 0]))
+    noise = 10 * np.log10(friis(blocks))
+    inside = (chain.f >= BAND[0] * (1 - 1e-9)) & (chain.f <= BAND[1] * (1 + 1e-9))
+
+    transfers, amplitudes = [], []
+    for name in STAGES:
+        index = [block.name for block in blocks].index(name)
+        front = cascade(blocks[:index])
+        back = cascade(blocks[index:])
+        transfers.append(interface_voltage(front, back, F_CENTRE))
+        amplitudes.append(intercept_amplitude(*cubic[name]))
+    iip3 = cascaded_iip3(amplitudes, transfers)
+
+    return {
+        "gain_db": at(chain, gain, F_CENTRE),
+        "gain_min_db": gain[inside].min(),
+        "nf_max_db": noise[inside].max(),
+        "nf_db": at(chain, noise, F_CENTRE),
+        "iip3_dbm": 10 * math.log10(iip3 / 1e-3),
+    }
+
+
+def transistor_gain(path):
+    """S21 of the whole chain in dB at 83.5 GHz, from its wrdata file, linear in dB between points."""
+    columns = read_columns(path, ["s_2_1"])
+    frequency = columns["scale"].real
+    gain = 20 * np.log10(abs(columns["s_2_1"]))
+    if not frequency[0] <= F_CENTRE <= frequency[-1]:
+        raise MeasurementError(f"{path}: 83.5 GHz is outside the sweep")
+    return float(np.interp(F_CENTRE, frequency, gain))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m fogwend.model", description=__doc__)
+    parser.add_argument("folder", help="the model bench's run folder")
+    parser.add_argument("--netlist", required=True, help="the cells that the blocks were simulated with")
+    parser.add_argument("--models", required=True, help="the kit's ngspice model folder")
+    parser.add_argument("--temp", type=float, required=True, help="simulation temperature, C")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.folder)
+    blocks, records, codes, cubic = amplifier(folder)
+    results = figures(blocks, cubic)
+    chain_gain = transistor_gain(folder / "trimmed.dat")
+    chain_codes = read_values(folder / "chain.log", "")
+    matching = matching_from(args.netlist, args.models)
+    thermal_voltage = Boltzmann * (args.temp + 273.15) / 1.602176634e-19
+
+    lines = [result_line(name, value) for name, value in results.items()]
+    lines.append(result_line("transistor_gain_db", chain_gain))
+    lines.append(result_line("gain_error_db", abs(results["gain_db"] - chain_gain)))
+    for number, name in enumerate(STAGES, 1):
+        lines.append(result_line(f"model_code{number}", int(codes[name])))
+        if f"code{number}" in chain_codes:
+            lines.append(result_line(f"transistor_code{number}", chain_codes[f"code{number}"]))
+        error = bias_error(records[name], matching, thermal_voltage)
+        for part in ("systematic_pct", "quantization_pct", "comparator_pct", "area_pct", "resistors_pct", "residual_pct"):
+            lines.append(result_line(f"bias{number}_{part}", error[part]))
+    return lines
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main))
