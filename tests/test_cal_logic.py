@@ -1,30 +1,27 @@
-"""Calibration controller: Icarus testbench and ngspice d_cosim smoke run."""
+"""Calibration controller: the logic bench script (Icarus) and the ngspice d_cosim smoke run."""
 
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from fogwend import MeasurementError
+from fogwend.logic_bench import bench_failures, reset_unknowns
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+RTL = ROOT / "rtl" / "fogwend_cal.sv"
 COSIM_VVP = ROOT / "build" / "rtl" / "fogwend_cal_cosim.vvp"
 
 READY_CYCLES = 23
-CYCLE_LIMIT = 40
-MIN_RUNS = 30
 
 # Thresholds in cosim_smoke.sp
 SMOKE_CODE1 = 9
 SMOKE_CODE2 = 20
 IDLE_CODE = 16
-
-SUMMARY = re.compile(r"^cal_tb: (PASS|FAIL) runs=(\d+) checks=(\d+) errors=(\d+)$")
-RUN_LINE = re.compile(
-    r"^run (\d+): target1=\S+ target2=\S+ code1=(\d+) code2=(\d+) "
-    r"ready_cycles=(\d+) sel_cycle=(\d+)$"
-)
 
 
 def require(tool):
@@ -56,42 +53,104 @@ def value(text, name):
     return int(matches[0])
 
 
-def test_cal_testbench(tmp_path):
-    iverilog = require("iverilog")
-    vvp = require("vvp")
+# Summary lines of the two benches
 
-    bench = tmp_path / "cal_tb.vvp"
-    run(
-        [iverilog, "-g2012", "-Wall", "-o", bench,
-         CASES / "cal_tb.sv", ROOT / "rtl" / "fogwend_cal.sv"],
-        tmp_path, 120,
-    )
-    result = run([vvp, "-n", bench], tmp_path, 300)
-    lines = result.stdout.splitlines()
+BENCH_PASS = "cal_tb: PASS runs=597 drops=157 checks=70994 errors=0\n"
+RESET_PASS = "cal_reset_tb: PASS samples=216 unknowns=0\n"
 
-    errors = [line for line in lines if line.startswith("ERROR")]
-    assert not errors, "\n".join(errors[:20])
 
-    # Per-run results
-    runs = [line for line in lines if line.startswith("run ")]
-    assert len(runs) >= MIN_RUNS, result.stdout[-4000:]
-    for line in runs:
-        match = RUN_LINE.match(line)
-        if match is None:
-            pytest.fail(f"cannot parse testbench line: {line}")
-        cycles = int(match.group(4))
-        assert cycles == READY_CYCLES, line
-        assert cycles <= CYCLE_LIMIT, line
+def test_bench_summary_known_answers():
+    assert bench_failures("run 1: ...\n" + BENCH_PASS + "done\n", 400) == 0
+    failing = "ERROR 10 ns: a\nERROR 20 ns: b\ncal_tb: FAIL runs=597 drops=157 checks=70994 errors=4\n"
+    assert bench_failures(failing, 400) == 4
+    assert reset_unknowns(RESET_PASS) == 0
+    assert reset_unknowns("UNKNOWN 5 ns: x\ncal_reset_tb: FAIL samples=216 unknowns=7\n") == 7
 
-    # Summary
-    summaries = [SUMMARY.match(line) for line in lines if line.startswith("cal_tb:")]
-    if len(summaries) != 1 or summaries[0] is None:
-        pytest.fail(f"no single parsable summary line\n{result.stdout[-4000:]}")
-    verdict, run_count, checks, error_count = summaries[0].groups()
-    assert verdict == "PASS"
-    assert int(error_count) == 0
-    assert int(run_count) == len(runs)
-    assert int(checks) > 0
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 summary lines"),
+    (BENCH_PASS + BENCH_PASS, "2 summary lines"),
+    ("cal_tb: PASS runs=597 checks=70994 errors=0\n", "garbled summary"),
+    ("cal_tb: PASS runs=597 drops=157 checks=70994 errors=x\n", "garbled summary"),
+    ("cal_tb: PASS runs=597 drops=157 checks=70994 errors=3\n", "verdict PASS with 3 errors"),
+    ("cal_tb: FAIL runs=597 drops=157 checks=70994 errors=0\n", "verdict FAIL with 0 errors"),
+    ("cal_tb: FAIL runs=597 drops=157 checks=70994 errors=3\n", "0 ERROR lines with 3 errors"),
+    ("ERROR 1 ns: a\n" + BENCH_PASS, "1 ERROR lines with 0 errors"),
+    ("cal_tb: PASS runs=399 drops=157 checks=70994 errors=0\n", "expected at least 400 runs"),
+    ("cal_tb: PASS runs=597 drops=0 checks=70994 errors=0\n", "expected at least 400 runs"),
+])
+def test_bench_summary_garbled(text, message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        bench_failures(text, 400)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 summary lines"),
+    ("cal_reset_tb: PASS samples=216\n", "garbled summary"),
+    ("cal_reset_tb: PASS samples=216 unknowns=2\n", "verdict PASS with 2 unknowns"),
+    ("cal_reset_tb: PASS samples=0 unknowns=0\n", "no output was sampled"),
+])
+def test_reset_summary_garbled(text, message):
+    with pytest.raises(MeasurementError, match=re.escape(message)):
+        reset_unknowns(text)
+
+
+# The script on controllers with a known slip, in a copy of the RTL
+
+def logic_bench(*arguments):
+    command = [sys.executable, "-m", "fogwend.logic_bench", *map(str, arguments)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def slipped(tmp_path, old, new):
+    source = RTL.read_text()
+    assert source.count(old) == 1, old
+    path = tmp_path / "fogwend_cal.sv"
+    path.write_text(source.replace(old, new))
+    return path
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return value(result.stdout, "failures"), value(result.stdout, "reset_unknowns")
+
+
+def test_wrong_comparator_sense_counts_failures(tmp_path):
+    require("iverilog")
+    rtl = slipped(tmp_path, "(cmp ? trial & ~mask : trial)", "(cmp ? trial : trial & ~mask)")
+    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
+    assert failures > 0
+    assert unknowns == 0
+
+
+def test_code_left_out_of_the_clear_counts_unknowns(tmp_path):
+    require("iverilog")
+    rtl = slipped(tmp_path, "      code1  <= MIDSCALE;\n", "")
+    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
+    assert failures > 0
+    assert unknowns > 0
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--watchdog", 100], "cal_tb: run failed with status 1"),
+    (["--rtl", "no_such_file.sv"], "no_such_file.sv: no such file"),
+    (["--count", 0], "--count must be at least 1"),
+])
+def test_bench_that_cannot_finish_fails(tmp_path, arguments, message):
+    require("iverilog")
+    result = logic_bench(*arguments, "--workdir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_compile_error_fails(tmp_path):
+    require("iverilog")
+    rtl = slipped(tmp_path, "endmodule", "endmodul")
+    result = logic_bench("--rtl", rtl, "--workdir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cal_tb: compile failed" in result.stderr
 
 
 def test_cosim_smoke(tmp_path):

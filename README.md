@@ -48,6 +48,8 @@ search and then runs S-parameters and .noise.
 | DAC headroom at code 31, mV | 168 | 80 | 97 | 218 | 271 | at least 50 (own row) | idac5 |
 | Bias settling time constant, ns | 4.4 | 4.8 | 5.5 | 3.8 | 4.0 | at most 10 | idac5 |
 | StrongARM offset, mV | 2.2 | 0.6 | 0.5 | 2.9 | 2.8 | at most 9 (own row) | strongarm_offset |
+| Calibration logic, failed checks of the self-checking bench (RTL in Icarus) | 0 | | | | | at most 0 (typ) | logic |
+| Calibration logic, unknown outputs in the reset test (RTL in Icarus) | 0 | | | | | at most 0 (typ) | logic |
 
 In the 16-sample mismatch run at typ the worst trimmed errors are 3.5 % for stage 1 and 3.8 % for
 stage 2, against 6 %, and before trim 7.2 % and 6.1 %. Within a stage one device can carry up to
@@ -74,8 +76,26 @@ at the range crossings, the supply-order runs, the IREF-absent runs and the IREF
 were made on the extracted stages with the final bias cells. They show one more miss, S11 of -7.2 dB
 with fast devices and slow passives at -20 C, which is listed.
 
-The model, the logic's sign-off benches, the stock flow and the datasheet are not built yet. Every
-row that is not met, and every part not built, is listed in `signoff/pending`.
+The logic bench runs the controller's RTL in Icarus, with no corner bearing on it. Its self-checking
+part (benches/cal_tb.sv) puts the controller in a model of the bias cells and comparator: each
+replica follows its code one clock late, and the comparator has a seeded random input offset of
+3 mV sigma and an output that is unknown while EN is low. An ideal SAR with the same comparator
+gives the expected code after every clock edge. Its 597 searches cover each code, thresholds
+beyond both ends of the range, 400 random thresholds and offsets, and EN dropped after each of
+edges 0 to 26 at six phases of the cycle (157 drops), each drop followed by a complete search. After
+ready, the codes must hold while the comparator output is random. The reset test
+(benches/cal_reset_tb.sv) takes EN from X to 0 and counts unknown outputs from then on, with the
+comparator at X or Z while EN is low and at X after ready. The two logic rows above come from
+`signoff sim signoff/fogwend.toml logic --corner typ --samples 0`, which took under 2 s of one
+thread, not yet from a CI run. The same two benches also gave 0 on the Yosys netlist of the
+controller in one run outside CI, which CI does not repeat. The planted logic fault
+(tests/faults/cal_last_not_cleared.patch) leaves one flag out of the EN clear, so every search
+after the first raises READY on its third edge with both codes at 16. The reset test does not see
+it; the self-checking bench does, in its searches after a restart (6894 failed checks in a patched
+copy, checked by hand outside `signoff run`).
+
+The model, the stock flow and the datasheet are not built yet. Every row that is not met, and
+every part not built, is listed in `signoff/pending`.
 
 ## Commands
 
@@ -108,8 +128,8 @@ The drawn cells' pictures come from `make layout-pictures`.
 | runs | runs outside CI and their results |
 | spice | coil models and the hand-written amplifier and top-level netlists above the leaves |
 | rtl | calibration controller and its d_cosim wrapper |
-| benches | ngspice testbenches of the sign-off |
-| fogwend | Rollett-k, noise-figure and Touchstone scripts |
+| benches | ngspice testbenches of the sign-off, and the calibration logic's Icarus benches |
+| fogwend | Rollett-k, noise-figure, Touchstone and operating-point scripts, and the logic bench's runner |
 | tests | pytest tests and their cases |
 | signoff | sign-off configuration, locked limits and the pending list |
 | tests/faults | planted faults, each a patch that the sign-off applies to a copy |
