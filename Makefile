@@ -33,6 +33,7 @@ $(BUILD)/lvs/%.spice: xschem/%.sch xschem/xschemrc
 
 include rtl/rtl.mk
 include layout/layout.mk
+include flow/flow.mk
 
 venv: .venv/.done
 .venv/.done: requirements.txt

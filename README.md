@@ -74,8 +74,22 @@ at the range crossings, the supply-order runs, the IREF-absent runs and the IREF
 were made on the extracted stages with the final bias cells. They show one more miss, S11 of -7.2 dB
 with fast devices and slow passives at -20 C, which is listed.
 
-The model, the logic's sign-off benches, the stock flow and the datasheet are not built yet. Every
-row that is not met, and every part not built, is listed in `signoff/pending`.
+The calibration controller goes through the stock OpenROAD flow on ihp-sg13g2 (flow bench, or
+`make flow`). It synthesises to 21 flip-flops (half and ready are one register) and 121 placed cells,
+and routes with no violation. The bench then times the routed design at the slow and the fast
+library, each loaded alone, on the flow's extraction with a 5 % derate early and late:
+
+| Slack, ns | slow | fast |
+| --- | --- | --- |
+| Setup | 4.01 | 4.59 |
+| Hold | 0.36 | 0.10 |
+
+The setup figure is the 5 ns bound on the spread of the enable's clear. Register and output paths
+have more than 8 ns. The KLayout deck's minimal rules find only the density rules on the bare
+block, which has no metal fill.
+
+The model, the logic's sign-off benches and the datasheet are not built yet. Every row that is not
+met, and every part not built, is listed in `signoff/pending`.
 
 ## Commands
 
@@ -109,6 +123,7 @@ The drawn cells' pictures come from `make layout-pictures`.
 | spice | coil models and the hand-written amplifier and top-level netlists above the leaves |
 | rtl | calibration controller and its d_cosim wrapper |
 | benches | ngspice testbenches of the sign-off |
+| flow | configuration, constraints and script of the calibration controller's stock OpenROAD flow |
 | fogwend | Rollett-k, noise-figure and Touchstone scripts |
 | tests | pytest tests and their cases |
 | signoff | sign-off configuration, locked limits and the pending list |
