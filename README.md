@@ -92,10 +92,24 @@ controller in one run outside CI, which CI does not repeat. The planted logic fa
 (tests/faults/cal_last_not_cleared.patch) leaves one flag out of the EN clear, so every search
 after the first raises READY on its third edge with both codes at 16. The reset test does not see
 it; the self-checking bench does, in its searches after a restart (6894 failed checks in a patched
-copy, checked by hand outside `signoff run`).
+copy, run outside `signoff run`).
 
-The model, the stock flow and the datasheet are not built yet. Every row that is not met, and
-every part not built, is listed in `signoff/pending`.
+The calibration controller goes through the stock OpenROAD flow on ihp-sg13g2 (flow bench, or
+`make flow`). It synthesises to 21 flip-flops (half and ready are one register) and 121 placed cells,
+and routes with no violation. The bench then times the routed design at the slow and the fast
+library, each loaded alone, on the flow's extraction with a 5 % derate early and late:
+
+| Slack, ns | slow | fast |
+| --- | --- | --- |
+| Setup | 4.01 | 4.59 |
+| Hold | 0.36 | 0.10 |
+
+The setup figure is the 5 ns bound on the spread of the enable's clear. Register and output paths
+have more than 8 ns. The KLayout deck's minimal rules find only the density rules on the bare
+block, which has no metal fill.
+
+The model and the datasheet are not built yet. Every row that is not met, and every part not
+built, is listed in `signoff/pending`.
 
 ## Commands
 
@@ -129,6 +143,7 @@ The drawn cells' pictures come from `make layout-pictures`.
 | spice | coil models and the hand-written amplifier and top-level netlists above the leaves |
 | rtl | calibration controller and its d_cosim wrapper |
 | benches | ngspice testbenches of the sign-off, and the calibration logic's Icarus benches |
+| flow | configuration, constraints and script of the calibration controller's stock OpenROAD flow |
 | fogwend | Rollett-k, noise-figure, Touchstone and operating-point scripts, and the logic bench's runner |
 | tests | pytest tests and their cases |
 | signoff | sign-off configuration, locked limits and the pending list |
