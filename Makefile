@@ -52,3 +52,22 @@ clean:
 crossings: all
 	signoff extract signoff/fogwend_core.toml $(DRAWN)
 	$(PYTHON) runs/crossings.py
+
+# Model records too long for CI, from the model bench's block simulations at each corner.
+# The results file is committed.
+CORNERS := typ slow_cold slow_hot fast_cold fast_hot
+.PHONY: records
+records: all
+	@echo "# Model records, made by make records (fogwend/records.py) from the model bench at each corner" > runs/records.md
+	@for corner in $(CORNERS); do \
+	  echo >> runs/records.md; \
+	  if signoff sim signoff/fogwend.toml model --corner $$corner --samples 0 > build/records_$$corner.log 2>&1 && \
+	     PYTHONPATH=. $(PYTHON) -m fogwend.records $$corner build/signoff/fogwend.sim.model/spec/model/$$corner \
+	       --models $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models > build/records_$$corner.md; then \
+	    cat build/records_$$corner.md >> runs/records.md; \
+	  else \
+	    echo "## $$corner" >> runs/records.md; echo >> runs/records.md; \
+	    echo "The model bench or the records failed here; its last lines:" >> runs/records.md; \
+	    tail -5 build/records_$$corner.log | sed 's/^/    /' >> runs/records.md; \
+	  fi; \
+	done

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import skrf
-from scipy.constants import Boltzmann
+from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
 from fogwend import MeasurementError, result_line, run
 from fogwend.blocks import CHAIN, CODES
@@ -267,6 +267,8 @@ class Matching:
 def bias_error(records, matching, thermal_voltage):
     """Trim error of a stage's summed current, percent: systematic plus three sigma of the random parts."""
     codes = [record.code for record in records]
+    if codes != list(CODES):
+        raise MeasurementError(f"stage records at codes {codes}, expected {list(CODES)}")
     reference = np.mean([record.reference for record in records])
 
     def tail(code):
@@ -282,7 +284,13 @@ def bias_error(records, matching, thermal_voltage):
     grid = np.linspace(0, 31, 3101)
     balance = grid[np.argmin(abs(tail(grid) - reference))]
     systematic = collector(balance) / TARGET_CURRENT - 1
-    quantization = collector(trimmed) / collector(balance) - 1
+
+    # With the half unit on, the trim lands within half a step of the balance. The largest step
+    # is the mean one or the carry into the MSB, which the three codes give exactly:
+    # I(16) - I(15) = (I(16) - I(0)) - (I(31) - I(16)) for a binary DAC.
+    first, middle, last = (record.collector for record in records)
+    step = max((last - first) / 31, (middle - first) - (last - middle))
+    quantization = step / 2 / collector(trimmed)
 
     # random parts, as a share of the stage current
     comparator = matching.comparator_offset / reference
@@ -300,7 +308,7 @@ def bias_error(records, matching, thermal_voltage):
         "comparator_pct": 300 * comparator,
         "area_pct": 300 * area,
         "resistors_pct": 300 * resistors,
-        "residual_pct": 100 * (abs(systematic + quantization) + random),
+        "residual_pct": 100 * (abs(systematic) + quantization + random),
     }
 
 
@@ -340,14 +348,18 @@ def matching_from(netlist_path, models_folder):
     text = Path(netlist_path).read_text()
     models = Path(models_folder)
 
-    # comparator offset from its input pair, sigma(VT) = A / sqrt(W L) for each device
-    pair = re.search(r"(?im)^xminp\s.*$", subcircuit(text, "strongarm"))
-    if pair is None:
-        raise MeasurementError("strongarm has no input device XMINP")
-    width, length = parameter(pair.group(0), "w"), parameter(pair.group(0), "l")
-    multiplier = parameter(pair.group(0), "m") if re.search(r"\bm=", pair.group(0)) else 1
+    # comparator offset from its input pair, sigma(VT) = A / sqrt(W L m) for each device
     coefficient = kit_parameter(models / "sg13g2_moslv_mismatch.lib", r"sg13g2_lv_pmos_delvto_mm\s*=\s*([0-9.eE+-]+)")
-    offset = math.sqrt(2) * coefficient / math.sqrt(width * length * multiplier * 1e12)
+    comparator = subcircuit(text, "strongarm")
+    variance = 0.0
+    for name in ("xminp", "xminn"):
+        device = re.search(rf"(?im)^{name}\s.*$", comparator)
+        if device is None:
+            raise MeasurementError(f"strongarm has no input device {name.upper()}")
+        line = device.group(0)
+        multiplier = parameter(line, "m") if re.search(r"\bm=", line) else 1
+        variance += coefficient ** 2 / (parameter(line, "w") * parameter(line, "l") * multiplier * 1e12)
+    offset = math.sqrt(variance)
 
     # HBT area sigma and rppd sheet-resistance sigma, the latter per square micrometre
     area_sigma = kit_parameter(models / "sg13g2_hbt_mod_mismatch.lib", r"qarea='agauss\(1,\s*([0-9.]+)")
@@ -449,7 +461,7 @@ def main(argv=None):
     chain_gain = transistor_gain(folder / "trimmed.dat")
     chain_codes = read_values(folder / "chain.log", "")
     matching = matching_from(args.netlist, args.models)
-    thermal_voltage = Boltzmann * (args.temp + 273.15) / 1.602176634e-19
+    thermal_voltage = Boltzmann * (args.temp + zero_Celsius) / elementary_charge
 
     lines = [result_line(name, value) for name, value in results.items()]
     lines.append(result_line("transistor_gain_db", chain_gain))
