@@ -170,3 +170,19 @@ ngspice crash on exit in the stress bench
    freeing the circuit, after the alters that take VDD and the logic inputs to 0. The deck ends with
    ``quit 0`` after its last echo. The operating points from IREF 0 upward also failed to converge
    once the replica mirrors were cascoded, so the sweep now runs from 100 uA down.
+
+Port sources ignore a DC sweep
+   The model's third-order sweep first stepped the DC value of the input port source. ngspice
+   keeps a port at 0 V in a ``dc`` sweep, so the bases never moved. A plain source in the base
+   feed now drives the sweep, with a controlled source copying it negatively into the other feed.
+
+Bias tees short the differential drive
+   With both base feeds tied to the centre tap, the 1 uH inductors shorted the two bases together
+   at DC, and the sweep saw no differential voltage. The drive sources sit between each feed and
+   its base, so the feeds still carry the bias and the bases see plus and minus half the drive.
+
+Model trim error blind to the MSB carry
+   The first residual bias error took the quantization at the landed code, half a mean step. A DAC
+   whose MSB bank is too large leaves a gap at the carry from 15 to 16 that no code near the trim
+   point shows. The three simulated codes give the carry step exactly for a binary DAC
+   ((I16 - I0) - (I31 - I16)), so the model now takes half the larger of the mean step and the carry.
