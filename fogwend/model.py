@@ -20,29 +20,28 @@ TARGET_CURRENT = 8e-3
 STAGES = ("stage1", "stage2")
 
 
-@dataclass
-class Block:
-    """A two-port with its short-circuit noise-current correlation matrix Cy (A^2/Hz)."""
-    name: str
-    network: skrf.Network
-    cy: np.ndarray
+def chain_correlation(network, cy):
+    """Chain-form noise correlation (series voltage and shunt current at the input) from the
+    short-circuit noise-current correlation Cy, in A^2/Hz."""
+    abcd = network.a
+    transform = np.zeros_like(abcd)
+    transform[:, 0, 1] = abcd[:, 0, 1]
+    transform[:, 1, 0] = 1
+    transform[:, 1, 1] = abcd[:, 1, 1]
+    return transform @ cy @ np.conj(transform.transpose(0, 2, 1))
 
-    @property
-    def ca(self):
-        # chain-form correlation, series voltage and shunt current at the input
-        abcd = self.network.a
-        transform = np.zeros_like(abcd)
-        transform[:, 0, 1] = abcd[:, 0, 1]
-        transform[:, 1, 0] = 1
-        transform[:, 1, 1] = abcd[:, 1, 1]
-        return transform @ self.cy @ np.conj(transform.transpose(0, 2, 1))
+
+def noisy(network, correlation):
+    network.noise = correlation
+    network.noise_freq = network.frequency
+    return network
 
 
 @dataclass
 class StageRecord:
     """A stage block at one DAC code: its two-port, bias point and large-signal sweep."""
     code: int
-    block: Block
+    block: skrf.Network
     collector: float
     tail: float
     reference: float
@@ -83,6 +82,7 @@ def read_columns(path, names):
 
 
 def read_block(path, name, z0):
+    """A block's two-port and noise from the wrdata file of its S-parameter sweep."""
     pairs = [(i, j) for i in (1, 2) for j in (1, 2)]
     names = [f"s_{i}_{j}" for i, j in pairs] + [f"cy_{i}_{j}" for i, j in pairs]
     columns = read_columns(path, names)
@@ -95,7 +95,39 @@ def read_block(path, name, z0):
         s[:, i - 1, j - 1] = columns[f"s_{i}_{j}"]
         cy[:, i - 1, j - 1] = columns[f"cy_{i}_{j}"]
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=z0, name=name)
-    return Block(name, network, cy)
+    return noisy(network, chain_correlation(network, cy))
+
+
+def write_touchstone(network, path):
+    # version 2.0 keeps one reference a port and carries the noise parameters
+    path = Path(path)
+    path.write_text(network.write_touchstone(path.stem, return_string=True, version="2.0", skrf_comment=False))
+
+
+def block_touchstone(folder):
+    """Touchstone files of every block sweep in the folder, beside their wrdata files."""
+    folder = Path(folder)
+    sweeps = [(name, [50, 100] if name == "input" else 100, folder / f"{name}.sp") for name in CHAIN if name not in STAGES]
+    sweeps += [(name, 100, folder / f"{name}_code{code}.sp") for name in STAGES for code in CODES]
+    for name, z0, path in sweeps:
+        write_touchstone(read_block(path, name, z0), path.with_suffix(".ts"))
+
+
+def read_touchstone(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        network = skrf.Network(str(path), name=name)
+    except Exception as error:
+        raise MeasurementError(f"{path}: not a readable Touchstone file ({type(error).__name__}: {error})") from None
+    if network.nports != 2 or not network.noisy:
+        raise MeasurementError(f"{path}: expected a two-port with noise data")
+    if len(network.noise_freq.f) != len(network.f) or not np.allclose(network.noise_freq.f, network.f):
+        raise MeasurementError(f"{path}: noise data at other frequencies than the S-parameters")
+    if not (np.all(np.isfinite(network.s)) and np.all(np.isfinite(network.noise))):
+        raise MeasurementError(f"{path}: data not finite")
+    return network
 
 
 def read_values(path, prefix):
@@ -122,7 +154,7 @@ def read_stage(folder, name):
             collector, tail, reference = (values[f"code{code}_{part}"] for part in ("ic", "vrt", "vref"))
         except KeyError as missing:
             raise MeasurementError(f"{folder / name}.log: no {name}_{missing.args[0]} line") from None
-        block = read_block(folder / f"{name}_code{code}.sp", name, 100)
+        block = read_touchstone(folder / f"{name}_code{code}.ts", name)
         sweep = read_columns(folder / f"{name}_code{code}.dc", ["drive", "output"])
         records.append(StageRecord(code, block, collector, tail, reference, sweep["drive"].real, sweep["output"].real))
     return records
@@ -152,22 +184,21 @@ def available_gain(s, gamma):
 
 def friis(blocks):
     """Cascaded noise factor. Each block is judged at the source that the blocks ahead of it present."""
-    gamma = np.zeros(len(blocks[0].network.f), complex)
+    gamma = np.zeros(len(blocks[0].f), complex)
     factor = np.ones(len(gamma))
     gain = np.ones(len(gamma))
     for block in blocks:
-        s = block.network.s
-        z0 = block.network.z0[:, 0].real
-        factor = factor + (noise_factor(block.ca, source_admittance(gamma, z0)) - 1) / gain
-        gain = gain * available_gain(s, gamma)
-        gamma = output_reflection(s, gamma)
+        z0 = block.z0[:, 0].real
+        factor = factor + (noise_factor(block.noise, source_admittance(gamma, z0)) - 1) / gain
+        gain = gain * available_gain(block.s, gamma)
+        gamma = output_reflection(block.s, gamma)
     return factor
 
 
 def cascade(blocks):
-    network = blocks[0].network
+    network = blocks[0]
     for block in blocks[1:]:
-        network = network ** block.network
+        network = network ** block
     return network
 
 
@@ -243,13 +274,13 @@ def search(tail, reference):
 
 def interpolate_stage(records, code):
     codes = [record.code for record in records]
-    s = lagrange(codes, [record.block.network.s for record in records], code)
-    cy = lagrange(codes, [record.block.cy for record in records], code)
-    first = records[0].block.network
-    network = skrf.Network(frequency=first.frequency, s=s, z0=first.z0, name=first.name)
+    first = records[0].block
+    s = lagrange(codes, [record.block.s for record in records], code)
+    correlation = lagrange(codes, [record.block.noise for record in records], code)
+    network = noisy(skrf.Network(frequency=first.frequency, s=s, z0=first.z0, name=first.name), correlation)
     g1, g3 = (lagrange(codes, [third_order(record.drive, record.output)[part] for record in records], code)
               for part in (0, 1))
-    return Block(first.name, network, cy), g1, g3
+    return network, g1, g3
 
 
 @dataclass
@@ -392,8 +423,7 @@ def amplifier(folder, codes=None):
     """Blocks of the chain, with each stage interpolated to its trimmed code plus the half unit.
     Returns the blocks, the stage records and the codes used."""
     folder = Path(folder)
-    passive = {name: read_block(folder / f"{name}.sp", name, [50, 100] if name == "input" else 100)
-               for name in CHAIN if name not in STAGES}
+    passive = {name: read_touchstone(folder / f"{name}.ts", name) for name in CHAIN if name not in STAGES}
     records = {name: read_stage(folder, name) for name in STAGES}
     if codes is None:
         codes = {}
@@ -421,7 +451,7 @@ def figures(blocks, cubic):
 
     transfers, amplitudes = [], []
     for name in STAGES:
-        index = [block.name for block in blocks].index(name)
+        index = CHAIN.index(name)
         front = cascade(blocks[:index])
         back = cascade(blocks[index:])
         transfers.append(interface_voltage(front, back, F_CENTRE))
@@ -456,6 +486,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(args.folder)
+    block_touchstone(folder)
     blocks, records, codes, cubic = amplifier(folder)
     results = figures(blocks, cubic)
     chain_gain = transistor_gain(folder / "trimmed.dat")

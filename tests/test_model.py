@@ -10,8 +10,8 @@ from scipy.constants import Boltzmann
 
 from fogwend import MeasurementError
 from fogwend.model import (
-    T0, Block, cascade, cascaded_iip3, friis, intercept_amplitude, lagrange, read_block,
-    read_stage, search, third_order,
+    T0, cascade, cascaded_iip3, chain_correlation, friis, intercept_amplitude, lagrange, noisy, read_block,
+    read_stage, read_touchstone, search, third_order, write_touchstone,
 )
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -22,10 +22,10 @@ def attenuator(loss_db, temperature, z0=50.0):
     """Matched pad with the thermal noise of a passive network at its temperature."""
     through = 10 ** (-loss_db / 20)
     s = np.tile(np.array([[0, through], [through, 0]], complex), (len(FREQUENCY), 1, 1))
-    network = skrf.Network(frequency=FREQUENCY, s=s, z0=z0)
+    network = skrf.Network(frequency=FREQUENCY, s=s, z0=z0, name=f"pad{loss_db:g}")
     admittance = network.y
     cy = 2 * Boltzmann * temperature * (admittance + np.conj(admittance.transpose(0, 2, 1)))
-    return Block(f"pad{loss_db:g}", network, cy)
+    return noisy(network, chain_correlation(network, cy))
 
 
 def test_two_attenuators_at_t0():
@@ -86,6 +86,16 @@ def test_quadratic_through_three_codes():
     assert lagrange([0, 16, 31], values, 7.5) == pytest.approx(2 + 0.75 + 0.003 * 56.25)
 
 
+def test_touchstone_keeps_noise_and_references(tmp_path):
+    pad = attenuator(6, T0)
+    pad.z0 = np.array([50.0, 100.0])
+    write_touchstone(pad, tmp_path / "pad.ts")
+    read = read_touchstone(tmp_path / "pad.ts", "pad")
+    assert np.allclose(read.z0[0], [50, 100])
+    assert np.allclose(read.s, pad.s)
+    assert np.allclose(friis([read]), friis([pad]), rtol=1e-9)
+
+
 def test_missing_block_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
         read_block(tmp_path / "stage1_code0.sp", "stage1", 100)
@@ -99,6 +109,13 @@ def test_missing_block_fails(tmp_path):
 def test_broken_block_fails(name, message):
     with pytest.raises(MeasurementError, match=message):
         read_block(CASES / name, "broken", 100)
+
+
+def test_touchstone_without_noise_fails(tmp_path):
+    plain = skrf.Network(frequency=FREQUENCY, s=np.full((3, 2, 2), 0.1 + 0j), z0=100.0)
+    write_touchstone(plain, tmp_path / "plain.ts")
+    with pytest.raises(MeasurementError, match="noise"):
+        read_touchstone(tmp_path / "plain.ts", "plain")
 
 
 def test_stage_without_its_bias_lines_fails(tmp_path):
