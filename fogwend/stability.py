@@ -9,83 +9,40 @@ import skrf
 
 from fogwend import MeasurementError, check_prefix, in_band, result_line, run
 
-def read_header(path, text):
-    version = 1
-    option_references = [50.0]
-    references = None
-    frequency_count = None
-    has_end = False
-    lines = iter(text.splitlines())
-
-    for raw in lines:
-        line = raw.split("!", 1)[0].strip()
-        lower = line.lower()
-        if not line:
-            continue
-        try:
-            if lower.startswith("[version]"):
-                version = 2
-            elif lower.startswith("#"):
-                tokens = lower[1:].split()
-                if "r" in tokens:
-                    option_references = [float(t) for t in tokens[tokens.index("r") + 1:]]
-            elif lower.startswith("[reference]"):
-                references = [float(t) for t in line[len("[reference]"):].split()]
-                # Touchstone 2.0 lets the reference list run on over the next lines
-                while len(references) < 2:
-                    references += [float(t) for t in next(lines).split("!", 1)[0].split()]
-            elif lower.startswith("[number of frequencies]"):
-                frequency_count = int(line[len("[number of frequencies]"):])
-            elif lower.startswith("[end]"):
-                has_end = True
-        except (ValueError, StopIteration):
-            raise MeasurementError(f"{path}: garbled header line {raw.strip()!r}") from None
-
-    return version, references or option_references, frequency_count, has_end
-
 
 def read_two_port(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
-    if not text.strip():
-        raise MeasurementError(f"{path}: empty file")
-    version, references, frequency_count, has_end = read_header(path, text)
 
     # scikit-rf raises all sorts of exceptions on a broken file
     try:
-        network = skrf.Network(str(path))
+        touchstone = skrf.io.touchstone.Touchstone(str(path))
+        frequency, s = touchstone.get_sparameter_arrays()
+        network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=touchstone.z0,
+                               f_unit="Hz", name=path.stem)
     except Exception as error:
         raise MeasurementError(f"{path}: not a readable Touchstone file ({type(error).__name__}: {error})") from None
 
     # Sanity checks
     if network.nports != 2:
         raise MeasurementError(f"{path}: has {network.nports} ports, expected 2")
-    if version == 2 and not has_end:
-        raise MeasurementError(f"{path}: no [End] line, the file looks truncated")
-    if frequency_count is not None and frequency_count != len(network.f):
+    # A version 2 file must count its frequencies, and whole rows lost at the end show only there
+    if touchstone.version != "1.0" and touchstone.frequency_nb is None:
+        raise MeasurementError(f"{path}: no [Number of Frequencies] line")
+    if touchstone.version != "1.0" and touchstone.frequency_nb != len(network.f):
         raise MeasurementError(
-            f"{path}: [Number of Frequencies] says {frequency_count}, but {len(network.f)} points were read")
+            f"{path}: [Number of Frequencies] says {touchstone.frequency_nb}, but {len(network.f)} points were read")
     if not np.all(np.isfinite(network.f)):
         raise MeasurementError(f"{path}: frequency column is not finite")
     bad = ~np.all(np.isfinite(network.s), axis=(1, 2))
     if bad.any():
         raise MeasurementError(f"{path}: S-parameters are not finite at {network.f[bad][0]:.6g} Hz")
 
-    # scikit-rf must keep one reference per port and must not renormalise on load.
-    # We check its reading against the file, because every figure is taken on the S-parameters as stored.
+    # Every figure is taken on the S-parameters as stored, against each port's own reference
     z0 = network.z0
     if np.any(z0.imag != 0) or np.any(z0.real <= 0):
         raise MeasurementError(f"{path}: reference impedances must be real and positive, got {z0[0]}")
-    if len(references) not in (1, 2):
-        raise MeasurementError(f"{path}: expected one or two reference impedances, the file gives {references}")
-    expected = np.broadcast_to(np.array(references, dtype=float), z0.shape)
-    if not np.allclose(z0.real, expected, rtol=1e-9):
-        raise MeasurementError(f"{path}: scikit-rf read references {z0[0].real}, the file gives {references}")
 
     return network
 

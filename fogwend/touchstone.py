@@ -1,4 +1,4 @@
-"""Touchstone 2.0 from ngspice S-parameters written by wrdata."""
+"""Touchstone 2.0 files from ngspice S-parameters written by wrdata."""
 
 import argparse
 import math
@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import skrf
 
 from fogwend import MeasurementError
 
@@ -13,41 +14,54 @@ COLUMNS = ["frequency", "s_1_1", "s_1_1", "s_2_1", "s_2_1", "s_1_2", "s_1_2", "s
 
 
 def read_wrdata(path):
-    """Reads 'wrdata FILE s_1_1 s_2_1 s_1_2 s_2_2' taken with wr_singlescale and wr_vecnames set."""
+    """Frequencies and S-matrices of 'wrdata FILE s_1_1 s_2_1 s_1_2 s_2_2' with wr_singlescale and wr_vecnames set."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
     if not lines or lines[0].split() != COLUMNS:
         raise MeasurementError(f"{path}: header must name {' '.join(COLUMNS)}")
-    try:
-        rows = np.array([[float(token) for token in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise MeasurementError(f"{path}: garbled number in the data") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(COLUMNS):
-        raise MeasurementError(f"{path}: expected rows of {len(COLUMNS)} numbers")
-    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: data not finite or frequencies not increasing")
-    return rows
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(COLUMNS):
+            raise MeasurementError(f"{path}:{number}: expected {len(COLUMNS)} numbers, found {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: garbled number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two frequencies")
+
+    rows = np.array(rows)
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: data are not finite")
+    if rows[0, 0] <= 0 or np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: frequencies are not positive and increasing")
+
+    # columns run S11 S21 S12 S22, real then imaginary
+    values = rows[:, 1::2] + 1j * rows[:, 2::2]
+    s = np.empty((len(rows), 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = values.T
+    return rows[:, 0], s
 
 
-def touchstone_lines(rows, references):
-    lines = [
-        "[Version] 2.0",
-        "# Hz S RI R 50",
-        "[Number of Ports] 2",
-        "[Two-Port Data Order] 12_21",
-        f"[Number of Frequencies] {len(rows)}",
-        "[Reference] " + " ".join(f"{value:g}" for value in references),
-        "[Network Data]",
-    ]
-    # two-port data lines run S11 S21 S12 S22 unless told otherwise, so say 12_21 and write that order
-    for row in rows:
-        frequency, s11, s21, s12, s22 = row[0], row[1:3], row[3:5], row[5:7], row[7:9]
-        values = [frequency, *s11, *s12, *s21, *s22]
-        lines.append(" ".join(f"{value:.12e}" for value in values))
-    lines.append("[End]")
-    return lines
+def read_network(path, z0):
+    # ngspice refers each port's waves to that port's own z0, so the network keeps both references
+    frequency, s = read_wrdata(path)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=list(z0), f_unit="Hz",
+                         name=Path(path).stem)
+
+
+def touchstone_text(network):
+    # version 1.0 has a single reference, and scikit-rf would renormalise to it
+    return network.write_touchstone(return_string=True, version="2.0", skrf_comment=False)
 
 
 def main(argv=None):
@@ -60,8 +74,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not all(math.isfinite(value) and value > 0 for value in args.z0):
         raise MeasurementError(f"--z0 must be positive, got {args.z0}")
-    rows = read_wrdata(args.data)
-    Path(args.output).write_text("\n".join(touchstone_lines(rows, args.z0)) + "\n")
+
+    # Write through a string: given a name without an extension, scikit-rf would add ".ts" itself
+    text = touchstone_text(read_network(args.data, args.z0))
+    Path(args.output).write_text(text)
     return []
 
 

@@ -110,7 +110,7 @@ def test_matched_attenuator():
 
 
 def test_mixed_references_are_not_renormalised():
-    # Referred to 50 ohm on both ports this pad has |S22| = 1/3 and a different |Delta|
+    # Referred to 50 ohm on both ports this pad has |S11| = 1/30 and |S22| = 1/3
     measured = figures("pad10_50_100.s2p")
     assert measured["k_min"] == pytest.approx(5.05, rel=2e-5)
     assert measured["delta_max"] == pytest.approx(0.1, rel=2e-5)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the Touchstone and ngspice noise cases for the measurement script tests."""
+"""Writes the Touchstone, wrdata and ngspice noise cases for the measurement script tests."""
 
 import math
 import os
@@ -236,32 +236,86 @@ def broken_noise(text):
 # S-parameter case: 20 ohm series, 1 pF shunt and a 10 mS VCCS, ports of 50 and 100 ohm
 SP_R, SP_C, SP_GM = 20.0, 1e-12, 10e-3
 
+SP_CONTROL = """.control
+set num_threads=1
+sp lin {points} {start:g} {stop:g}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata {output} s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end
+"""
+
 SP_DECK = f"""* S-parameter case, written by {WRITER}
 v1 a 0 dc 0 ac 1 portnum 1 z0 50
 r1 a b {SP_R:g}
 c1 b 0 {SP_C:g}
 g1 0 b a 0 {SP_GM:g}
 v2 b 0 dc 0 portnum 2 z0 100
-.control
-set num_threads=1
-sp lin 5 1e9 5e9
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata ports_50_100.dat s_1_1 s_2_1 s_1_2 s_2_2
-.endc
-.end
-"""
+""" + SP_CONTROL.format(points=5, start=1e9, stop=5e9, output="ports_50_100.dat")
+
+# wrdata pads: name: (port 1 reference, port 2 reference, loss in dB)
+WRDATA_PADS = {
+    "atten6": (50, 50, 6),
+    "pad10_50_100": (50, 100, 10),
+}
 
 
-def run_sp(folder):
-    deck = folder / "ports.cir"
-    deck.write_text(SP_DECK)
+def pad_sp_deck(name):
+    z1, z2, loss_db = WRDATA_PADS[name]
+    shunt1, middle, shunt2 = pi_pad(z1, z2, loss_db)
+    lines = [
+        f"* S-parameter case {name}, written by {WRITER}",
+        f"v1 a 0 dc 0 ac 1 portnum 1 z0 {z1:g}",
+        f"r_pad1 a 0 {shunt1:.12g}",
+        f"r_pad2 a b {middle:.12g}",
+        f"r_pad3 b 0 {shunt2:.12g}",
+        f"v2 b 0 dc 0 portnum 2 z0 {z2:g}",
+    ]
+    control = SP_CONTROL.format(points=len(FREQUENCIES), start=FREQUENCIES[0], stop=FREQUENCIES[-1],
+                                output=f"{name}.dat")
+    return "\n".join(lines) + "\n" + control
+
+
+def run_sp(deck_text, output_name, folder):
+    deck = folder / f"{Path(output_name).stem}.cir"
+    deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    output = folder / "ports_50_100.dat"
+    output = folder / output_name
     if result.returncode != 0 or not output.is_file():
         raise RuntimeError(f"ngspice failed on {deck}:\n{result.stdout}{result.stderr}")
     return output.read_text()
+
+
+def broken_wrdata(text):
+    lines = text.splitlines(keepends=True)
+
+    header = list(lines)
+    header[0] = header[0].replace("s_2_1", "s_1_2", 1)
+
+    garbled = list(lines)
+    garbled[6] = garbled[6].replace("e-", "e-O", 1)
+
+    not_a_number = list(lines)
+    fields = not_a_number[9].split()
+    fields[3] = "nan"
+    not_a_number[9] = " " + " ".join(fields) + "\n"
+
+    # two rows swapped, as a merge of two sweeps would leave them
+    unordered = list(lines)
+    unordered[4], unordered[5] = unordered[5], unordered[4]
+
+    # cut in the middle of a row, as a full disk would leave it
+    truncated = lines[:20] + [lines[20][:60] + "\n"]
+
+    return {
+        "wrdata_header.dat": "".join(header),
+        "wrdata_garbled.dat": "".join(garbled),
+        "wrdata_nan.dat": "".join(not_a_number),
+        "wrdata_unordered.dat": "".join(unordered),
+        "wrdata_truncated.dat": "".join(truncated),
+    }
 
 
 def main():
@@ -275,10 +329,16 @@ def main():
 
     with tempfile.TemporaryDirectory(prefix="fogwend_cases_") as folder:
         outputs = {name: run_noise(name, Path(folder)) for name in NOISE_CASES}
-        (CASES / "ports_50_100.dat").write_text(run_sp(Path(folder)))
+        sp_outputs = {"ports_50_100.dat": run_sp(SP_DECK, "ports_50_100.dat", Path(folder))}
+        for name in WRDATA_PADS:
+            sp_outputs[f"{name}.dat"] = run_sp(pad_sp_deck(name), f"{name}.dat", Path(folder))
     for name, text in outputs.items():
         (CASES / f"{name}.noise").write_text(text)
     for file_name, text in broken_noise(outputs["atten6_27c"]).items():
+        (CASES / file_name).write_text(text)
+    for file_name, text in sp_outputs.items():
+        (CASES / file_name).write_text(text)
+    for file_name, text in broken_wrdata(sp_outputs["pad10_50_100.dat"]).items():
         (CASES / file_name).write_text(text)
 
 
