@@ -51,3 +51,19 @@ clean:
 crossings: all
 	signoff extract signoff/fogwend_core.toml $(DRAWN)
 	$(PYTHON) runs/crossings.py
+
+# Datasheet plots from one rf run per corner and the chip run at typ. Every run has its own
+# folder, because a second run of the same bench would empty the first one's. make -j2 runs two.
+DATASHEET_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
+DATASHEET_RF := $(DATASHEET_CORNERS:%=$(BUILD)/datasheet/rf_%)
+DATASHEET_CHIP := $(BUILD)/datasheet/chip_typ
+
+.PHONY: datasheet-plots $(DATASHEET_RF) $(DATASHEET_CHIP)
+datasheet-plots: $(DATASHEET_RF) $(DATASHEET_CHIP)
+	$(PYTHON) tools/datasheet_plots.py $^ --out doc/img
+
+$(DATASHEET_RF): $(BUILD)/datasheet/rf_%: all
+	signoff sim signoff/fogwend.toml rf --corner $* --samples 0 -j 1 --out $@
+
+$(DATASHEET_CHIP): all
+	signoff sim signoff/fogwend.toml chip --corner typ --samples 0 -j 1 --out $@

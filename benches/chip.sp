@@ -163,6 +163,13 @@ let gain_db = 10 * log10(2 * (out_c^2 + out_s^2) / (src_c^2 + src_s^2))
 echo "gain_db = $&gain_db"
 let points = length(time)
 echo "time_points = $&points"
+
+* calibration waveforms for the datasheet plots
+* linearize leaves its 1 ns grid as the current plot, so it must stay after every measurement.
+linearize code1 code2 v(en) v(ready) ic1 ic2
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.dat code1 code2 v(en) v(ready) ic1 ic2
 .endc
 
 .end

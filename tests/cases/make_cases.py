@@ -318,6 +318,44 @@ def broken_wrdata(text):
     }
 
 
+# Run-folder cases for the datasheet plots: a calibration record shaped like the chip bench's
+# (a 50 ns bit search from 0.5 us, READY at 1.6 us) and the head of an extracted cells.spice
+
+CHIP_COLUMNS = ["time", "code1", "code2", "v(en)", "v(ready)", "ic1", "ic2"]
+
+
+def chip_calibration():
+    time = np.arange(0, 181) * 10e-9
+    enable = 1.2 * (time >= 500e-9)
+    ready = 1.2 * (time >= 1600e-9)
+    bits = np.clip(np.floor((time - 500e-9) / 50e-9), 0, 10)
+    code1 = np.where(time < 500e-9, 16, 16 + np.minimum(bits, 1))
+    code2 = np.where(time < 500e-9, 16, 16 - np.minimum(bits, 1))
+    ic1 = 7.8e-3 + 0.2e-3 * (code1 - 16) * (time >= 500e-9)
+    ic2 = 8.1e-3 - 0.1e-3 * (16 - code2)
+    lines = [" " + "".join(f"{name:<16}" for name in CHIP_COLUMNS)]
+    for row in zip(time, code1, code2, enable, ready, ic1, ic2):
+        lines.append(" " + " ".join(f"{value:.8e}" for value in row) + " ")
+    return "\n".join(lines) + "\n"
+
+
+def broken_chip(text):
+    lines = text.splitlines(keepends=True)
+    garbled = list(lines)
+    garbled[100] = garbled[100].replace("e-0", "e-O", 1)
+    return {"chip_garbled.dat": "".join(garbled)}
+
+
+CELLS_EXTRACTED = """* The cells of bench rf
+* lna_stage1, extracted by Magic
+.subckt lna_stage1 BP BN CP CN EP EN TAIL BCT VB VSS
+.ends
+* lna_stage2, extracted by Magic
+.subckt lna_stage2 BP BN CP CN EP EN TAIL BCT VB VCAS VSS
+.ends
+"""
+
+
 def main():
     if shutil.which("ngspice") is None:
         sys.exit("make_cases: ngspice is not on PATH")
@@ -340,6 +378,11 @@ def main():
         (CASES / file_name).write_text(text)
     for file_name, text in broken_wrdata(sp_outputs["pad10_50_100.dat"]).items():
         (CASES / file_name).write_text(text)
+
+    (CASES / "chip_calibration.dat").write_text(chip_calibration())
+    for file_name, text in broken_chip(chip_calibration()).items():
+        (CASES / file_name).write_text(text)
+    (CASES / "cells_extracted.spice").write_text(CELLS_EXTRACTED)
 
 
 if __name__ == "__main__":
