@@ -1,0 +1,408 @@
+Fogwend E-band low-noise amplifier
+==================================
+
+Fogwend is a self-calibrating low-noise amplifier hard macro for 81 to 86 GHz satellite-uplink
+ground terminals, on IHP SG13G2. A single-ended 50 ohm input is matched by a shunt capacitor and a
+lumped balun into a neutralized differential common-emitter pair. An interstage transformer couples
+that pair into a differential cascode, and an output transformer drives a 100 ohm differential load.
+At enable, a successive-approximation controller trims each stage's bias current through a 5-bit DAC
+and then holds the codes, so the gain and noise hold over process, supply and temperature.
+
+Block diagram
+-------------
+
+::
+
+   RFIN --Cin-- balun --Csec-- Lb --[ CE pair, cross-coupled cmim ]--xfmr--[ cascode pair ]--xfmr-- RFOUTP, RFOUTN
+                                        | tail rppd                          | tail rppd   VCAS <- cascode_bias
+                                     bias_replica 1 <- idac5 <-- iref_dist --> idac5 -> bias_replica 2
+                                        RT1, RT2, VREF -> cmp_mux -> strongarm -> fogwend_cal
+
+Each stage's pair shares its base voltage with an HBT replica whose rppd tail carries a known share
+of the stage current. The comparator compares the replica's tail voltage with VREF, a copy of IREF in
+a matched rppd, and the controller sets the DAC code that brings the two together. The cells are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - lna_stage1
+     - CE pair of eight npn13G2, cross-coupled cap_cmim neutralization, tail and base rppd (drawn)
+   * - lna_stage2
+     - Cascode pair of sixteen npn13G2, neutralization, VCAS decoupling, tail and base rppd (drawn)
+   * - bias_replica
+     - Four-instance HBT replica with its rppd tail and an hv turn-around, one for each stage
+   * - idac5
+     - PMOS current DAC, a 48-unit floor, binary 1-2-4-8-16 units and a half unit
+   * - iref_dist
+     - IREF mirror, copies to both DACs and the VREF rppd
+   * - cascode_bias
+     - Cascode base divider riding on the stage-2 replica
+   * - cmp_mux, strongarm
+     - 2:1 pass-gate mux and PMOS-input StrongARM with a NOR latch
+   * - fogwend_cal
+     - Calibration controller (SystemVerilog)
+
+Pins and supplies
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - RFIN
+     - input
+     - Single-ended RF input, 50 ohm, 81 to 86 GHz
+   * - RFOUTP, RFOUTN
+     - output
+     - Differential RF output into 100 ohm
+   * - VDD
+     - supply
+     - 1.14 to 1.26 V: input stage, DACs, comparator and logic
+   * - VDDH
+     - supply
+     - 2.375 to 2.625 V: cascode stage, bias turn-around and VCAS
+   * - VSS
+     - ground
+     -
+   * - IREF
+     - input
+     - 100 uA drawn out of the pin by the system (a PMOS diode to VDD inside)
+   * - CLK
+     - input
+     - 20 MHz calibration clock
+   * - EN
+     - input
+     - Starts calibration on its rising edge; low clears the controller asynchronously
+   * - READY
+     - output
+     - High once both codes are frozen
+   * - CODE1[4:0], CODE2[4:0]
+     - output
+     - Trimmed codes, for test
+
+The macro is specified from -20 to 85 C. Every figure below is given at five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Passives (rppd, cap_cmim) and HBT
+     - VDD, VDDH
+     - Temperature
+   * - typ
+     - tt
+     - typical
+     - 1.20 V, 2.500 V
+     - 27 C
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.14 V, 2.375 V
+     - -20 C
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.14 V, 2.375 V
+     - 85 C
+   * - fast_cold
+     - ff
+     - bcs
+     - 1.26 V, 2.625 V
+     - -20 C
+   * - fast_hot
+     - ff
+     - bcs
+     - 1.26 V, 2.625 V
+     - 85 C
+
+Start-up
+--------
+
+IREF and both supplies must be settled 100 ns before EN rises. The controller synchronizes EN, then
+searches stage 1 and stage 2 from the most significant bit down, two clock cycles a bit so that the
+bias settles for 50 ns before each decision. It then switches on the half units, raises READY and
+freezes both codes until EN falls. READY rises 23 cycles after EN (the limit is 40). Dropping EN at
+any time clears the controller at once, and the next rising edge starts a full search from code 16.
+
+If IREF arrives after EN, both comparator inputs sit near 0 V during the search and the codes are set
+by offset. In the one such run (IREF 500 ns after EN, typ) stage 1 trimmed to code 0, 26 % low. The
+sequence above avoids this, and the listed run is kept in the pending list.
+
+Performance
+-----------
+
+The figures in this section come from the CI run named in the table at the end (`signoff run
+signoff/fogwend.toml` on a clean clone), and the plots from one `signoff sim` run per corner of the
+same benches (`make datasheet-plots`). The two RF stages are simulated as their extracted layout
+(capacitance only), and every other block as its schematic with estimated wire loads. The rf bench
+trims both stages by the same bit search as the logic, then takes S-parameters (port 1 at 50 ohm,
+port 2 at 100 ohm differential) and .noise. The chip bench is the whole macro in one transient with
+the calibration logic in d_cosim: power-up, enable, the search and an 83.5 GHz tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - Worst corner
+     - Limit
+     - From
+   * - Gain (S21) at 83.5 GHz
+     - 26.1 dB
+     - 19.8 dB (slow_hot)
+     - at least 14 dB
+     - rf, extracted stages
+   * - Gain in the whole-circuit transient at 83.5 GHz
+     - 26.0 dB
+     - 19.7 dB (slow_hot)
+     - at least 14 dB
+     - chip, extracted stages
+   * - Noise figure, 81 to 86 GHz
+     - 4.29 dB
+     - 6.06 dB (slow_hot)
+     - at most 7.5 dB (stretch 6 dB)
+     - rf, extracted stages
+   * - S11, 81 to 86 GHz
+     - -13.1 dB
+     - -10.9 dB (slow_cold)
+     - at most -8 dB
+     - rf, extracted stages
+   * - S22, 81 to 86 GHz
+     - -10.4 dB
+     - -8.1 dB (fast_cold)
+     - stretch, at most -6 dB
+     - rf, extracted stages
+   * - Rollett k and determinant, 1 to 200 GHz, codes 0 and 31
+     - 48, 0.92
+     - 44 (slow_cold), 0.92
+     - above 1, below 1
+     - rf, extracted stages
+   * - Supply power after READY
+     - 53.7 mW
+     -
+     - at most 62 mW (typ)
+     - chip, extracted stages
+   * - READY after EN
+     - 23 cycles
+     - 23 cycles
+     - at most 40
+     - chip, extracted stages
+   * - IIP3 at 83.5 GHz
+     - -17.9 dBm
+     - -24.3 dBm (fast_cold)
+     - stretch, at least -15 dBm
+     - model
+
+.. image:: img/rf_s21.png
+.. image:: img/rf_s11.png
+.. image:: img/rf_s22.png
+.. image:: img/rf_nf.png
+
+The gain peaks near 76 GHz and falls by about 2 dB across the band. The noise figure is referred
+to a 50 ohm source at 290 K at every corner. The S-parameter ports of ngspice are noiseless, so the
+source noise is added at 290 K and the circuit noise is taken at the corner's own temperature.
+
+Bias calibration
+----------------
+
+.. image:: img/cal_transient.png
+
+At typ the search sets code1 to 17 and code2 to 15, and each stage settles within 1 % of 8 mA. Over
+the five corners the trimmed error is at most 1.6 % for the input stage and 1.4 % for the cascode
+stage, against 6 %, and in 16 mismatch samples at typ at most 3.5 % and 3.8 %. Before the trim
+(code 16 with the half unit) the error reaches 3.8 % and 4.9 % at the corners and 7.2 % in the
+mismatch run. The trim window spans about -27 % to +20 % of the stage current from code 0 to 31.
+The DAC output settles with a time constant of at most 5.5 ns, well inside the 50 ns that each bit
+is given, and its PMOS sources keep at least 80 mV of headroom at code 31.
+
+The rows judge each stage's summed collector current, which sets gain and noise. Within a stage one
+HBT instance can carry up to about a quarter more or less than the stage's mean in mismatch, from
+the kit's 10 % sigma emitter area, and this spread is printed beside the bias rows.
+
+The cascode base follows the stage-2 replica through a diode and a divider, so neither cascode
+device sees more than 1.26 V while the stage conducts, at VDDH 2.625 V and over the whole search.
+With no stage current (IREF absent, or VDDH up before VDD) the two devices share VDDH, so one of
+them sees at least 1.3125 V at 2.625 V. These two rows stay unmet and are listed below.
+
+Model
+-----
+
+The model (fogwend/model.py) cuts the amplifier netlist into five blocks between the coils'
+terminals: the input match and balun, the input stage with its emitter coils and tail choke, the
+interstage transformer, the cascode stage, and the output transformer with its shunt resistor. The
+model bench (benches/model.sh) simulates each block at the corner, the stages with their own bias
+cells and DACs at codes 0, 16 and 31, and writes each block's S-parameters and noise parameters as
+a Touchstone file. The model then
+
+- finds each stage's code by the logic's bit search on the replica tail voltage against VREF,
+  interpolated between the three codes, and adds the half unit,
+- interpolates each stage's S-parameters and noise to that code,
+- cascades the blocks for the gain, and takes the noise figure by Friis, each block judged at the
+  source that the blocks ahead of it present,
+- takes each stage's third-order coefficient from a DC sweep of its differential transconductance,
+  refers it to the input through the cascade at 83.5 GHz and adds the intercepts in phase, and
+- bounds the trimmed current error by the systematic error at the corner, half the largest DAC
+  step (the mean step or the carry into the MSB), and three sigma of the comparator offset, the HBT
+  area mismatch between stage and replica and the rppd ratio, from the kit's matching figures and
+  the cells' sizes.
+
+The same bench runs the whole chain on transistors (the rf bench's deck) and compares the two gains
+at 83.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model gain
+     - Transistors
+     - Error
+     - Model NF
+     - IIP3
+     - Trim error bound, stage 1 and 2
+   * - typ
+     - 26.10 dB
+     - 26.09 dB
+     - 0.02 dB
+     - 4.29 dB
+     - -17.9 dBm
+     - 4.7 %, 3.1 %
+   * - slow_cold
+     - 23.92 dB
+     - 23.90 dB
+     - 0.03 dB
+     - 4.59 dB
+     - -14.6 dBm
+     - 4.9 %, 3.5 %
+   * - slow_hot
+     - 19.88 dB
+     - 19.85 dB
+     - 0.04 dB
+     - 6.06 dB
+     - -12.0 dBm
+     - 5.6 %, 4.5 %
+   * - fast_cold
+     - 31.51 dB
+     - 31.51 dB
+     - 0.00 dB
+     - 3.43 dB
+     - -24.3 dBm
+     - 4.1 %, 4.2 %
+   * - fast_hot
+     - 27.84 dB
+     - 27.84 dB
+     - 0.01 dB
+     - 4.53 dB
+     - -20.8 dBm
+     - 4.4 %, 4.3 %
+
+The model agrees with the transistors within 0.04 dB at every corner, against the 1 dB that the
+specification allows. Its codes equal the transistor search's at every corner, and its noise figure
+equals the rf bench's within 0.01 dB. The IIP3 misses the -15 dBm stretch row except at the slow
+corners, where the gain is lowest, because the cascode stage sees the input stage's full gain. The
+DC coefficient leaves out the emitter coils' reactance at 83.5 GHz, which linearizes the cascode by
+roughly 1.5 dB, so the figure is on the low side.
+
+`make records` runs the model over the whole code range, IIP3 against frequency and the trim error
+over 200 mismatch samples at each corner (runs/records.md). No sample falls outside 6 %. The worst
+is 4.9 % (input stage, slow_hot), where the systematic part alone is -2.5 %.
+
+Calibration logic
+-----------------
+
+The controller (rtl/fogwend_cal.sv) is synthesized to 21 flip-flops, since half and READY are one
+register. The logic bench runs its RTL in Icarus:
+
+- A self-checking testbench puts the controller in a model of the bias cells and comparator. Each
+  replica follows its code one clock late, and the comparator has a seeded random offset of 3 mV
+  sigma and an unknown output while EN is low. An ideal search with the same comparator gives the
+  expected outputs after every clock edge. The 597 searches cover every code, thresholds beyond both
+  ends, 400 random thresholds and offsets, and EN dropped after each of edges 0 to 26 at six phases
+  of the cycle, each drop followed by a complete search.
+- A reset test takes EN from unknown to low and counts unknown outputs from then on, with the
+  comparator unknown or floating while EN is low.
+
+Both count zero. The controller also goes through the kit's stock OpenROAD flow (flow bench, `make
+flow`): 121 placed cells, routed with no violation, and timed after routing at the slow and the
+fast library, each loaded alone, with a 5 % derate early and late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slack
+     - slow library
+     - fast library
+   * - Setup
+     - 4.01 ns
+     - 4.59 ns
+   * - Hold
+     - 0.36 ns
+     - 0.10 ns
+
+The setup figure is the 5 ns bound set on the spread of the enable's clear. Register and output
+paths have more than 8 ns.
+
+Every row at every corner
+-------------------------
+
+The table gives each row of the specification and the project's own rows at every corner. The
+Mismatch column gives the worst of the mismatch samples at typ, with their count. The From column
+says what was simulated: "extracted stages" means the two drawn stages as their C-only extraction
+with every other block as schematic, "schematic" means the cell's schematic, and "model" the Python
+model.
+
+.. include:: datasheet_rows.rst
+
+Planted faults
+--------------
+
+Each fault is a patch that the sign-off applies to a copy of the project, and must turn a passing
+row or check into a failing one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - neutralization_own_base
+     - both input-stage neutralization capacitors tied to their own side's base (schematic)
+     - LVS of lna_stage1 (core configuration)
+   * - neutralization_own_collector
+     - the same slip in the layout
+     - LVS of lna_stage1 (core configuration)
+   * - dac_msb_weight
+     - the DAC's MSB bank drawn with 24 units instead of 16
+     - the model's trim error row, model_bias_stage1
+   * - cal_last_not_cleared
+     - one flag of the controller left out of the EN clear
+     - the logic bench
+
+What was not simulated
+----------------------
+
+- ngspice has no periodic noise analysis, and its devices are silent in transient. The noise of
+  the clocked comparator is an estimate from .noise at the end of the integration phase, weighted
+  by the integration window (strongarm_noise bench): 0.55 to 0.63 mV rms referred to the input,
+  about a fifth of the comparator's 3 mV offset sigma. It leaves out the time variation of the
+  input pair's bias during integration, noise after the window, and the noise of the bias currents
+  in the sensed rppd.
+- The coils and transformers are lumped models (inductance, series resistance for their Q at
+  83.5 GHz and shunt capacitance). The extraction of the drawn stages is capacitance only.
+- The IIP3 is the model's, from DC coefficients.
+- The range crossings beyond the five corners, the supply order and IREF absent or late are run
+  outside CI (`make crossings`, runs/crossings.txt). At fast devices with slow passives and -20 C,
+  S11 reaches -7.2 dB, which is listed below.
+
+Open items
+----------
+
+The pending list as it stands. CI prints it, and the sign-off holds every failing row to it.
+
+.. literalinclude:: ../signoff/pending
+   :language: none
