@@ -3,6 +3,9 @@
 import math
 import re
 import sys
+from pathlib import Path
+
+import numpy as np
 
 PREFIX_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -42,3 +45,38 @@ def run(main, argv=None):
         return 1
     print("\n".join(lines))
     return 0
+
+
+def read_wrdata(path, header=None, least=2):
+    """Header fields and rows of an ngspice wrdata file taken with wr_vecnames (and wr_singlescale).
+    Every row must hold one finite number a header field."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+    fields = lines[0].split() if lines else []
+    if not fields or (header is not None and fields != header):
+        raise MeasurementError(f"{path}: header must name {' '.join(header or ['the vectors'])}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        values = line.split()
+        if not values:
+            continue
+        if len(values) != len(fields):
+            raise MeasurementError(f"{path}:{number}: expected {len(fields)} numbers, found {len(values)}")
+        try:
+            rows.append([float(value) for value in values])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: garbled number in {line.strip()!r}") from None
+    if len(rows) < least:
+        raise MeasurementError(f"{path}: only {len(rows)} rows")
+    rows = np.array(rows)
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: data are not finite")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: the scale is not increasing")
+    return fields, rows

@@ -10,7 +10,7 @@ import numpy as np
 import skrf
 from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
-from fogwend import MeasurementError, result_line, run
+from fogwend import MeasurementError, read_wrdata, result_line, run
 from fogwend.blocks import CHAIN, CODES
 
 T0 = 290.0
@@ -52,23 +52,8 @@ class StageRecord:
 # Reading the simulations
 
 def read_columns(path, names):
-    """A wrdata file taken with wr_singlescale and wr_vecnames: the scale, then one or two columns a vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasurementError(f"{path}: empty file")
-    header = lines[0].split()
-    try:
-        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise MeasurementError(f"{path}: garbled number in the data") from None
-    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(header):
-        raise MeasurementError(f"{path}: expected rows of {len(header)} numbers")
-    if not np.all(np.isfinite(rows)):
-        raise MeasurementError(f"{path}: data not finite")
-
+    """Named vectors of a wrdata file: a complex vector has two columns, real and imaginary."""
+    header, rows = read_wrdata(path)
     columns = {"scale": rows[:, 0]}
     for name in names:
         where = [index for index, field in enumerate(header) if field.lower() == name]
@@ -87,8 +72,6 @@ def read_block(path, name, z0):
     names = [f"s_{i}_{j}" for i, j in pairs] + [f"cy_{i}_{j}" for i, j in pairs]
     columns = read_columns(path, names)
     frequency = columns["scale"].real
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError(f"{path}: frequencies not increasing")
     s = np.zeros((len(frequency), 2, 2), complex)
     cy = np.zeros_like(s)
     for i, j in pairs:

@@ -8,42 +8,16 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from fogwend import MeasurementError
+from fogwend import MeasurementError, read_wrdata
 
 COLUMNS = ["frequency", "s_1_1", "s_1_1", "s_2_1", "s_2_1", "s_1_2", "s_1_2", "s_2_2", "s_2_2"]
 
 
-def read_wrdata(path):
+def read_sweep(path):
     """Frequencies and S-matrices of 'wrdata FILE s_1_1 s_2_1 s_1_2 s_2_2' with wr_singlescale and wr_vecnames set."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
-    if not lines or lines[0].split() != COLUMNS:
-        raise MeasurementError(f"{path}: header must name {' '.join(COLUMNS)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(COLUMNS):
-            raise MeasurementError(f"{path}:{number}: expected {len(COLUMNS)} numbers, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: garbled number in {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two frequencies")
-
-    rows = np.array(rows)
-    if not np.all(np.isfinite(rows)):
-        raise MeasurementError(f"{path}: data are not finite")
-    if rows[0, 0] <= 0 or np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: frequencies are not positive and increasing")
+    _, rows = read_wrdata(path, COLUMNS)
+    if rows[0, 0] <= 0:
+        raise MeasurementError(f"{path}: frequencies are not positive")
 
     # columns run S11 S21 S12 S22, real then imaginary
     values = rows[:, 1::2] + 1j * rows[:, 2::2]
@@ -54,7 +28,7 @@ def read_wrdata(path):
 
 def read_network(path, z0):
     # ngspice refers each port's waves to that port's own z0, so the network keeps both references
-    frequency, s = read_wrdata(path)
+    frequency, s = read_sweep(path)
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=s, z0=list(z0), f_unit="Hz",
                          name=Path(path).stem)
 

@@ -123,7 +123,7 @@ def test_write_read_is_exact(tmp_path):
     ("wrdata_header.dat", "header must name"),
     ("wrdata_garbled.dat", "garbled number"),
     ("wrdata_nan.dat", "not finite"),
-    ("wrdata_unordered.dat", "not positive and increasing"),
+    ("wrdata_unordered.dat", "not increasing"),
     ("wrdata_truncated.dat", "expected 9 numbers, found 3"),
     ("pad10_50_100.s2p", "header must name"),
 ])

@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from fogwend import MeasurementError, in_band  # noqa: E402
+from fogwend import MeasurementError, in_band, read_wrdata  # noqa: E402
 from fogwend.noise_figure import F_FLOOR, noise_factor, read_inoise  # noqa: E402
 from fogwend.touchstone import read_network  # noqa: E402
 
@@ -101,29 +101,7 @@ def caption(source, bench, corner, runs):
 
 
 def read_chip(path):
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != CHIP_COLUMNS:
-        raise MeasurementError(f"{path}: header must name {' '.join(CHIP_COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(CHIP_COLUMNS):
-            raise MeasurementError(f"{path}:{number}: expected {len(CHIP_COLUMNS)} numbers, found {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: garbled number in {line.strip()!r}") from None
-    if len(rows) < 100:
-        raise MeasurementError(f"{path}: only {len(rows)} rows")
-    rows = np.array(rows)
-    if not np.all(np.isfinite(rows)):
-        raise MeasurementError(f"{path}: data are not finite")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time is not increasing")
+    _, rows = read_wrdata(path, CHIP_COLUMNS, least=100)
     return dict(zip(CHIP_COLUMNS, rows.T))
 
 
