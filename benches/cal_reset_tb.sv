@@ -1,16 +1,7 @@
 `timescale 1ns / 1ps
 
-// Reset test of fogwend_cal: no output may be unknown (X or Z) after reset.
-//
-// EN and the comparator start unknown with the clock running. EN then goes from X to 0 between
-// clock edges, and the outputs are sampled before the next edge (the clear is asynchronous), at
-// both edges of every clock and at every output change from then on. While EN is low the
-// comparator is held at X, and for a few cycles at Z. The sequence then runs a search with a
-// known comparator to ready, holds the comparator at X after ready (the frozen codes must not read
-// it), drops EN with the comparator at X, and drops EN once more in the middle of a search.
-//
-// The summary line is "cal_reset_tb: PASS|FAIL samples=N unknowns=U", U being the samples with
-// an unknown output.
+// Reset test of fogwend_cal: no output may be unknown after EN goes low
+
 module cal_reset_tb;
 
   localparam real PERIOD = 50.0;

@@ -1,30 +1,7 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of fogwend_cal around a behavioural model of the bias cells and comparator.
-//
-// Model. Each stage's replica drop is VREF x (47 + level) / (47 + thr), where level is the stage's
-// DAC code plus half a unit when the half step is on, and thr, the stage's threshold, is the level
-// at which the drop equals VREF (300 mV). The replica follows its code one clock late, and the mux
-// follows sel one clock late. The comparator adds its input offset, evaluates in the high phase and
-// its latch changes at the falling edge, so a controller that read it one clock early would see
-// the result of the previous code. While EN is low the comparator output is unknown (X).
-//
-// Reference. An ideal SAR with the same comparator: MSB first, a bit is kept when the replica plus
-// the offset is not above VREF. Its code after each decision, at two clocks a bit (stage 1 decides
-// on rising edges 4 to 12, stage 2 on 14 to 22, sel rises on edge 12, half and ready on edge 23,
-// counted from the first edge after EN rises), is compared with the outputs after every edge.
-//
-// Runs. Each code at both stages without offset; thresholds beyond both ends of the range, and
-// offsets that carry a threshold inside the range past an end; +count runs of random thresholds
-// (-6 to 37) and offsets (3 mV sigma), seeded by +seed; EN dropped after each edge from the rise
-// through the search and past ready, at several phases of the cycle, each time followed by a
-// complete run that starts either after some edges with EN low or before any edge. After ready
-// the comparator output is random and the outputs must not move; when EN falls they must return
-// to idle (codes 16, sel, half and ready low) at once, without a clock edge. Any unknown output
-// after the first reset is an error.
-//
-// The summary line is "cal_tb: PASS|FAIL runs=R drops=D checks=C errors=E"; a run that exceeds
-// +watchdog clock cycles in all stops with $fatal.
+// Self-checking testbench of fogwend_cal around a model of the bias cells and comparator
+
 module cal_tb;
 
   localparam real PERIOD = 50.0;
@@ -96,6 +73,8 @@ module cal_tb;
   endfunction
 
   // Bias and comparator model
+  // Each replica drop is VREF (47 + level) / (47 + threshold), level being the code plus the half
+  // unit, and follows its code one clock late. The latch changes at the falling edge.
   always @(posedge clk) begin
     rep1 <= code1 + (half === 1'b1 ? 0.5 : 0.0);
     rep2 <= code2 + (half === 1'b1 ? 0.5 : 0.0);
