@@ -9,6 +9,7 @@ import skrf
 from scipy.constants import Boltzmann
 
 from fogwend import MeasurementError
+from fogwend.blocks import amplifier_lines, block_deck
 from fogwend.model import (
     T0, cascade, cascaded_iip3, chain_correlation, friis, intercept_amplitude, lagrange, noisy, read_block,
     read_stage, read_touchstone, search, third_order, write_touchstone,
@@ -122,3 +123,14 @@ def test_stage_without_its_bias_lines_fails(tmp_path):
     (tmp_path / "stage1.log").write_text("stage1_code0_ic = 0.0058\nstage1_code0_vrt = 0.22\n")
     with pytest.raises(MeasurementError, match="stage1_code0_vref"):
         read_stage(tmp_path, "stage1")
+
+
+def test_block_decks_follow_the_amplifier_netlist(tmp_path):
+    instances = amplifier_lines(Path(__file__).resolve().parents[1] / "spice" / "fogwend_lna.spice")
+    deck = block_deck("interstage", instances, "header.spice", "cells.spice", tmp_path)
+    assert "XINTER C1P 0 C1N B2P 0 B2N 0 fw_xfmr" in deck
+    assert "vp1 C1P C1N dc 0 ac 1 portnum 1 z0 100" in deck
+
+    del instances["XLE1P"]
+    with pytest.raises(MeasurementError, match="XLE1P"):
+        block_deck("stage1", instances, "header.spice", "cells.spice", tmp_path)
