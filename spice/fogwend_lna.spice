@@ -6,13 +6,18 @@
 + D1N0 D1N1 D1N2 D1N3 D1N4 H1N D2N0 D2N1 D2N2 D2N3 D2N4 H2N RT1 RT2
 
 * input match and balun
-* 50 fF at the primary and 62 fF across the secondary split the balun's magnetizing current between
-* both windings, so its Q-12 loss stays near the floor, and 50 pH base coils finish the noise match
-XCIN RFIN VSS cap_cmim w=5.72e-6 l=5.72e-6 m=1
+* Capacitance on both windings shares the balun's magnetizing current, which keeps its Q-12 loss near
+* the floor. The base impedance moves with the neutralization balance, at 86 GHz from about 22-87j ohm
+* (fast HBTs, slow capacitors) to 34-65j ohm (slow HBTs, fast capacitors). The sizes below hold S11 at
+* both of those crossings and leave the noise match where it was.
+* 72 fF at the primary sets the source resistance at the bases
+XCIN RFIN VSS cap_cmim w=6.87e-6 l=6.87e-6 m=1
 XBALUN RFIN S1P BCT1 S1N VSS fw_balun lp=30p ls=30p k=0.81 q=12 cp=3f
-XCSEC S1P S1N cap_cmim w=6.38e-6 l=6.38e-6 m=1
-XLBP S1P B1P VSS fw_coil l=50p q=15 cp=2f
-XLBN S1N B1N VSS fw_coil l=50p q=15 cp=2f
+* 42 fF across the secondary keeps it tuned with the longer base coils
+XCSEC S1P S1N cap_cmim w=5.25e-6 l=5.25e-6 m=1
+* 61.5 pH base coils raise the source reactance toward the noise optimum and the over-neutralized input
+XLBP S1P B1P VSS fw_coil l=61.5p q=15 cp=2f
+XLBN S1N B1N VSS fw_coil l=61.5p q=15 cp=2f
 
 * input stage
 XSTAGE1 B1P B1N C1P C1N E1P E1N T1 BCT1 VB1 VSS lna_stage1
