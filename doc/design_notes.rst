@@ -57,6 +57,27 @@ Input match loses too much in the balun
    80 fF), the primary capacitor (40 to 118 fF) and the base coils (45 to 85 pH) chose the point
    with the most margin on both rows.
 
+   The match was resized once more for the range crossings (next note).
+
+S11 at the mixed crossings
+   With fast HBTs and slow (wcs) capacitors at -20 C the rf bench gave S11 of -7.24 dB at 86 GHz
+   (make crossings). The neutralization capacitors then exceed C_bc, so the input stage is
+   over-neutralized, its input capacitance drops and its Q rises, while the match capacitors grow
+   by 10 %. At 86 GHz the base impedance moves from 29.5-72j ohm at typ to 21.8-87j ohm, and to
+   33.9-65j ohm at the opposite crossing. Three attempts, each checked at the five corners and
+   the four crossings:
+
+   1. Primary capacitor cut to 38 fF: the crossing at -9.9 dB, but NF up 0.22 dB at typ and the
+      opposite crossing at -8.2 dB.
+   2. 38 fF, 60 fF and 40 pH, best S11: NF up 0.55 to 0.75 dB at typ and the fast corners.
+   3. 72 fF at the primary, 42 fF across the secondary and 61.5 pH base coils: the crossing at
+      -8.72 dB, every corner at -9.46 dB or better, and NF equal or lower at every corner (6.01 dB
+      at slow_hot).
+
+   We kept the third. With a nearly lossless match S11 and NF both follow the impedance at the
+   bases alone, so more S11 margin moves the source away from the noise optimum (about 0.15 dB
+   of S11 for each 0.1 dB of NF). A wider margin would need the neutralization to track C_bc.
+
 Output tank too sharp for S22
    The output transformer resonated with the cascode collectors near 100 GHz, and the cascode's
    high output resistance left S22 at -0.4 to -1.2 dB in the band. A 1 kohm rppd across the

@@ -127,4 +127,6 @@ covers it and where it stands now.
        capacitor, and the base coils shrink to 50 pH.
      - rf bench rows nf and s11.
      - NF at most 6.06 dB (slow_hot) and S11 at most -10.9 dB at every corner on the extracted core
-       (rf bench, CI run). The schematic gave 6.13 dB and -13.3 dB before the retune.
+       (rf bench, CI run). The schematic gave 6.13 dB and -13.3 dB before the retune. The match
+       was resized again for the mixed crossings (72 fF, 42 fF, 61.5 pH; design notes, "S11 at the
+       mixed crossings").
