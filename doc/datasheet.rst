@@ -137,9 +137,9 @@ sequence above avoids this, and the listed run is kept in the pending list.
 Performance
 -----------
 
-The figures in this section come from the CI run named in the table at the end (`signoff run
-signoff/fogwend.toml` on a clean clone), and the plots from one `signoff sim` run per corner of the
-same benches (`make datasheet-plots`). The two RF stages are simulated as their extracted layout
+The figures in this section come from the CI run named in the table at the end (``signoff run
+signoff/fogwend.toml`` on a clean clone), and the plots from one ``signoff sim`` run per corner of the
+same benches (``make datasheet-plots``). The two RF stages are simulated as their extracted layout
 (capacitance only), and every other block as its schematic with estimated wire loads. The rf bench
 trims both stages by the same bit search as the logic, then takes S-parameters (port 1 at 50 ohm,
 port 2 at 100 ohm differential) and .noise. The chip bench is the whole macro in one transient with
@@ -308,7 +308,7 @@ corners, where the gain is lowest, because the cascode stage sees the input stag
 DC coefficient leaves out the emitter coils' reactance at 83.5 GHz, which linearizes the cascode by
 roughly 1.5 dB, so the figure is on the low side.
 
-`make records` runs the model over the whole code range, IIP3 against frequency and the trim error
+``make records`` runs the model over the whole code range, IIP3 against frequency and the trim error
 over 200 mismatch samples at each corner (runs/records.md). No sample falls outside 6 %. The worst
 is 4.9 % (input stage, slow_hot), where the systematic part alone is -2.5 %.
 
@@ -327,8 +327,8 @@ register. The logic bench runs its RTL in Icarus:
 - A reset test takes EN from unknown to low and counts unknown outputs from then on, with the
   comparator unknown or floating while EN is low.
 
-Both count zero. The controller also goes through the kit's stock OpenROAD flow (flow bench, `make
-flow`): 121 placed cells, routed with no violation, and timed after routing at the slow and the
+Both count zero. The controller also goes through the kit's stock OpenROAD flow (flow bench, ``make
+flow``): 121 placed cells, routed with no violation, and timed after routing at the slow and the
 fast library, each loaded alone, with a 5 % derate early and late.
 
 .. list-table::
@@ -396,13 +396,13 @@ What was not simulated
   83.5 GHz and shunt capacitance). The extraction of the drawn stages is capacitance only.
 - The IIP3 is the model's, from DC coefficients.
 - The range crossings beyond the five corners, the supply order and IREF absent or late are run
-  outside CI (`make crossings`, runs/crossings.txt). At fast devices with slow passives and -20 C,
-  S11 reaches -7.2 dB, which is listed below.
+  outside CI (``make crossings``, runs/crossings.txt). The IREF-absent runs stop in the tone window,
+  after the VCE figures are taken, and are listed below.
 
 Open items
 ----------
 
 The pending list as it stands. CI prints it, and the sign-off holds every failing row to it.
 
-.. literalinclude:: ../signoff/pending
-   :language: none
+.. include:: ../signoff/pending
+   :literal:
