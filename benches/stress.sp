@@ -15,34 +15,45 @@ alter vddh dc = 2.625
 * each state's largest VCE of both devices in both halves, kept in variables because vectors die
 * with their plot; the arithmetic carries a NaN through
 
-* EN low: code 16 with the half units off, IREF from 100 uA down to 0, since each point starts
-* from the last and the unbiased mirrors give the operating point search nothing to hold on to
-dc iref 100u 0 -2u
+* code 16 with the half units off, as EN low leaves it
+op
 let vce = max(max(v(xlna.c2p) - v(xlna.xstage2.xp), v(xlna.c2n) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2p), v(xlna.xstage2.xn) - v(xlna.e2n)))
-let top = vecmax(vce)
-set iref_max = $&top
-let top = vce[0]
+let top = vce
 set codes_max = $&top
 
-* code 0, then code 31 with the half units on: the ends of the search
+* codes 0, 16 and 31 with the half units on, the ends of the search
+* The operating points come before the IREF sweep: an op after that dc sweep read freed memory in
+* ngspice (valgrind) and crashed at some corners.
 alter vh1n dc = $low
 alter vh2n dc = $low
-foreach level $high $low
-  alter vd1n0 dc = $level
-  alter vd1n1 dc = $level
-  alter vd1n2 dc = $level
-  alter vd1n3 dc = $level
-  alter vd1n4 dc = $level
-  alter vd2n0 dc = $level
-  alter vd2n1 dc = $level
-  alter vd2n2 dc = $level
-  alter vd2n3 dc = $level
-  alter vd2n4 dc = $level
+foreach source vd1n0 vd1n1 vd1n2 vd1n3 vd1n4 vd2n0 vd2n1 vd2n2 vd2n3 vd2n4
+  alter $source dc = $high
+end
+foreach code 0 16 31
+  if $code = 16
+    alter vd1n4 dc = $low
+    alter vd2n4 dc = $low
+  end
+  if $code = 31
+    foreach source vd1n0 vd1n1 vd1n2 vd1n3 vd2n0 vd2n1 vd2n2 vd2n3
+      alter $source dc = $low
+    end
+  end
   op
   let vce = max(max(v(xlna.c2p) - v(xlna.xstage2.xp), v(xlna.c2n) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2p), v(xlna.xstage2.xn) - v(xlna.e2n)))
   let top = $codes_max + (vce - $codes_max) * (vce gt $codes_max)
   set codes_max = $&top
 end
+
+* EN low again: code 16 with the half units off, IREF from 100 uA down to 0, since each point
+* starts from the last and the unbiased mirrors give the operating point search nothing to hold on to
+foreach source vd1n0 vd1n1 vd1n2 vd1n3 vd2n0 vd2n1 vd2n2 vd2n3 vh1n vh2n
+  alter $source dc = $high
+end
+dc iref 100u 0 -2u
+let vce = max(max(v(xlna.c2p) - v(xlna.xstage2.xp), v(xlna.c2n) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2p), v(xlna.xstage2.xn) - v(xlna.e2n)))
+let top = vecmax(vce)
+set iref_max = $&top
 
 * VDDH up before VDD: every low-voltage node at 0, IREF absent and present
 alter vdd dc = 0

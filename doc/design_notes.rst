@@ -207,3 +207,11 @@ Model trim error blind to the MSB carry
    whose MSB bank is too large leaves a gap at the carry from 15 to 16 that no code near the trim
    point shows. The three simulated codes give the carry step exactly for a binary DAC
    ((I16 - I0) - (I31 - I16)), so the model now takes half the larger of the mean step and the carry.
+
+Crash in the stress bench
+   After the match was resized, ngspice died with a segmentation fault in the stress bench at
+   slow_cold in CI, and at fast_hot once the codes were stepped through 16. Under valgrind the
+   first operating point after the IREF sweep reads and writes memory that ngspice freed at the
+   end of that sweep, so the outcome shifts with the memory layout. The bench now takes its
+   operating points first and the IREF sweep after them, which runs at every corner with the same
+   figures.
