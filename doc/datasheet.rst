@@ -154,33 +154,33 @@ the calibration logic in d_cosim: power-up, enable, the search and an 83.5 GHz t
      - Limit
      - From
    * - Gain (S21) at 83.5 GHz
-     - 26.1 dB
+     - 25.9 dB
      - 19.8 dB (slow_hot)
      - at least 14 dB
      - rf, extracted stages
    * - Gain in the whole-circuit transient at 83.5 GHz
-     - 26.0 dB
-     - 19.7 dB (slow_hot)
+     - 25.8 dB
+     - 19.6 dB (slow_hot)
      - at least 14 dB
      - chip, extracted stages
    * - Noise figure, 81 to 86 GHz
-     - 4.29 dB
-     - 6.06 dB (slow_hot)
+     - 4.28 dB
+     - 6.01 dB (slow_hot)
      - at most 7.5 dB (stretch 6 dB)
      - rf, extracted stages
    * - S11, 81 to 86 GHz
-     - -13.1 dB
-     - -10.9 dB (slow_cold)
+     - -12.8 dB
+     - -9.5 dB (fast_cold)
      - at most -8 dB
      - rf, extracted stages
    * - S22, 81 to 86 GHz
      - -10.4 dB
-     - -8.1 dB (fast_cold)
+     - -8.0 dB (fast_cold)
      - stretch, at most -6 dB
      - rf, extracted stages
    * - Rollett k and determinant, 1 to 200 GHz, codes 0 and 31
-     - 48, 0.92
-     - 44 (slow_cold), 0.92
+     - 51, 0.92
+     - 45 (fast_cold), 0.92
      - above 1, below 1
      - rf, extracted stages
    * - Supply power after READY
@@ -194,8 +194,8 @@ the calibration logic in d_cosim: power-up, enable, the search and an 83.5 GHz t
      - at most 40
      - chip, extracted stages
    * - IIP3 at 83.5 GHz
-     - -17.9 dBm
-     - -24.3 dBm (fast_cold)
+     - -17.7 dBm
+     - -23.9 dBm (fast_cold)
      - stretch, at least -15 dBm
      - model
 
@@ -204,7 +204,7 @@ the calibration logic in d_cosim: power-up, enable, the search and an 83.5 GHz t
 .. image:: img/rf_s22.png
 .. image:: img/rf_nf.png
 
-The gain peaks near 76 GHz and falls by about 2 dB across the band. The noise figure is referred
+The gain peaks near 76 GHz and falls by about 1.5 dB across the band. The noise figure is referred
 to a 50 ohm source at 290 K at every corner. The S-parameter ports of ngspice are noiseless, so the
 source noise is added at 290 K and the circuit noise is taken at the corner's own temperature.
 
@@ -266,39 +266,39 @@ at 83.5 GHz.
      - IIP3
      - Trim error bound, stage 1 and 2
    * - typ
-     - 26.10 dB
-     - 26.09 dB
+     - 25.89 dB
+     - 25.87 dB
      - 0.02 dB
-     - 4.29 dB
-     - -17.9 dBm
+     - 4.28 dB
+     - -17.7 dBm
      - 4.7 %, 3.1 %
    * - slow_cold
-     - 23.92 dB
-     - 23.90 dB
+     - 23.89 dB
+     - 23.86 dB
      - 0.03 dB
-     - 4.59 dB
+     - 4.52 dB
      - -14.6 dBm
      - 4.9 %, 3.5 %
    * - slow_hot
-     - 19.88 dB
-     - 19.85 dB
+     - 19.79 dB
+     - 19.76 dB
      - 0.04 dB
-     - 6.06 dB
-     - -12.0 dBm
+     - 6.01 dB
+     - -11.9 dBm
      - 5.6 %, 4.5 %
    * - fast_cold
-     - 31.51 dB
-     - 31.51 dB
+     - 31.10 dB
+     - 31.10 dB
      - 0.00 dB
-     - 3.43 dB
-     - -24.3 dBm
+     - 3.38 dB
+     - -23.9 dBm
      - 4.1 %, 4.2 %
    * - fast_hot
-     - 27.84 dB
-     - 27.84 dB
-     - 0.01 dB
-     - 4.53 dB
-     - -20.8 dBm
+     - 27.45 dB
+     - 27.44 dB
+     - 0.00 dB
+     - 4.48 dB
+     - -20.4 dBm
      - 4.4 %, 4.3 %
 
 The model agrees with the transistors within 0.04 dB at every corner, against the 1 dB that the
@@ -388,8 +388,8 @@ What was not simulated
 
 - ngspice has no periodic noise analysis, and its devices are silent in transient. The noise of
   the clocked comparator is an estimate from .noise at the end of the integration phase, weighted
-  by the integration window (strongarm_noise bench): 0.55 to 0.63 mV rms referred to the input,
-  about a fifth of the comparator's 3 mV offset sigma. It leaves out the time variation of the
+  by the integration window (strongarm_noise bench, row comparator_noise): 0.48 to 0.74 mV rms
+  referred to the input over the five corners, about a fifth of the comparator's 3 mV offset sigma. It leaves out the time variation of the
   input pair's bias during integration, noise after the window, and the noise of the bias currents
   in the sensed rppd.
 - The coils and transformers are lumped models (inductance, series resistance for their Q at

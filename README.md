@@ -20,7 +20,19 @@ The datasheet (doc/datasheet.rst) gives the pins, supplies, start-up sequence an
 specification at every corner, with the run that made each figure. In short, from the CI run on a
 clean clone (`signoff run signoff/fogwend.toml`):
 
-RESULTS_SUMMARY
+| Figure | typ | Worst corner | Limit |
+| --- | --- | --- | --- |
+| Gain at 83.5 GHz (rf bench, extracted stages) | 25.9 dB | 19.8 dB (slow_hot) | at least 14 dB |
+| Noise figure, 81 to 86 GHz | 4.28 dB | 6.01 dB (slow_hot) | at most 7.5 dB |
+| S11, 81 to 86 GHz | -12.8 dB | -9.5 dB (fast_cold) | at most -8 dB |
+| Supply power after READY | 53.7 mW | | at most 62 mW |
+| Stage current error after trim | 0.05 %, 0.98 % | 1.6 % (stage 1, slow_cold); 3.8 % in 16 mismatch samples | at most 6 % |
+| Model gain against the transistors at 83.5 GHz | 0.02 dB | 0.04 dB (slow_hot) | at most 1 dB |
+| Calibration logic: failed checks, unknown outputs after reset | 0, 0 | | 0 |
+| Stock flow: route violations, worst slack (5 % derate) | 0, 0.10 ns (hold, fast library) | | 0, at least 0 |
+
+Unmet and listed: the stage-2 VCE with no stage current (1.32 V against 1.3 V, a bound of the
+supply split), the IIP3 and 6 dB noise-figure stretch rows, and two runs outside CI.
 
 The two RF stages (lna_stage1, lna_stage2) are drawn in Magic and simulated as their C-only
 extraction. The bias cells, DACs, comparator and coils are schematic, and the coils are lumped
