@@ -61,7 +61,9 @@ Run the tests (the measurement scripts, the model and the calibration logic):
     make test
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on
-signoff/fogwend.toml and signoff/fogwend_core.toml. CI_WALL_TIME
+signoff/fogwend.toml and signoff/fogwend_core.toml. On a clean clone with 8 cores a whole run takes
+about 30 minutes, most of it the chip bench (about 7 minutes of one thread a run) at five corners
+and in 16 mismatch samples at typ.
 
 Longer runs are make targets whose results are committed:
 
