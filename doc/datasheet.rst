@@ -268,7 +268,7 @@ at 83.5 GHz.
    * - typ
      - 25.89 dB
      - 25.87 dB
-     - 0.02 dB
+     - 0.01 dB
      - 4.28 dB
      - -17.7 dBm
      - 4.7 %, 3.1 %

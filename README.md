@@ -18,7 +18,7 @@ RFIN -Cin- balun -Csec- -Lb- [CE pair, cross-coupled cmim] -xfmr- [cascode, cros
 
 The datasheet (doc/datasheet.rst) gives the pins, supplies, start-up sequence and every row of the
 specification at every corner, with the run that made each figure. In short, from the CI run on a
-clean clone (`signoff run signoff/fogwend.toml`):
+clean clone of commit 0db1064 (`signoff run signoff/fogwend.toml`):
 
 | Figure | typ | Worst corner | Limit |
 | --- | --- | --- | --- |
@@ -27,7 +27,7 @@ clean clone (`signoff run signoff/fogwend.toml`):
 | S11, 81 to 86 GHz | -12.8 dB | -9.5 dB (fast_cold) | at most -8 dB |
 | Supply power after READY | 53.7 mW | | at most 62 mW |
 | Stage current error after trim | 0.05 %, 0.98 % | 1.6 % (stage 1, slow_cold); 3.8 % in 16 mismatch samples | at most 6 % |
-| Model gain against the transistors at 83.5 GHz | 0.02 dB | 0.04 dB (slow_hot) | at most 1 dB |
+| Model gain against the transistors at 83.5 GHz | 0.01 dB | 0.04 dB (slow_hot) | at most 1 dB |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | | 0 |
 | Stock flow: route violations, worst slack (5 % derate) | 0, 0.10 ns (hold, fast library) | | 0, at least 0 |
 
@@ -61,8 +61,8 @@ Run the tests (the measurement scripts, the model and the calibration logic):
     make test
 
 CI runs `.ci/run`, which builds everything, runs `make test` and then `signoff run` on
-signoff/fogwend.toml and signoff/fogwend_core.toml. On a clean clone with 8 cores a whole run takes
-about 30 minutes, most of it the chip bench (about 7 minutes of one thread a run) at five corners
+signoff/fogwend.toml and signoff/fogwend_core.toml. On a clean clone with 8 cores the last whole run
+took 2131 s, most of it the chip bench (about 7 minutes of one thread a run) at five corners
 and in 16 mismatch samples at typ.
 
 Longer runs are make targets whose results are committed:
