@@ -12,6 +12,7 @@ from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
 from fogwend import MeasurementError, read_wrdata, result_line, run
 from fogwend.blocks import CHAIN, CODES
+from fogwend.touchstone import touchstone_text
 
 T0 = 290.0
 F_CENTRE = 83.5e9
@@ -82,9 +83,8 @@ def read_block(path, name, z0):
 
 
 def write_touchstone(network, path):
-    # version 2.0 keeps one reference a port and carries the noise parameters
     path = Path(path)
-    path.write_text(network.write_touchstone(path.stem, return_string=True, version="2.0", skrf_comment=False))
+    path.write_text(touchstone_text(network, path.stem))
 
 
 def block_touchstone(folder):

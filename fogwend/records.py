@@ -1,14 +1,13 @@
 """Long records from the model: gain and noise against code, IIP3 against frequency, trim error spread."""
 
 import argparse
-import sys
 import math
 from pathlib import Path
 
 import numpy as np
 from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
-from fogwend import MeasurementError
+from fogwend import MeasurementError, run
 from fogwend.model import (
     BAND, STAGES, TARGET_CURRENT, amplifier, cascade, cascaded_iip3, figures, friis,
     interface_voltage, intercept_amplitude, lagrange, matching_from, search,
@@ -114,13 +113,8 @@ def main(argv=None):
     if len(temperatures) != 1:
         raise MeasurementError(f"{header}: expected one .temp line")
     matching = matching_from(folder / "cells.spice", args.models)
-    print("\n".join(write(args.corner, folder, matching, float(temperatures[0]), args.samples, args.seed)))
-    return 0
+    return write(args.corner, folder, matching, float(temperatures[0]), args.samples, args.seed)
 
 
 if __name__ == "__main__":
-    try:
-        raise SystemExit(main())
-    except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
-        raise SystemExit(1)
+    raise SystemExit(run(main))

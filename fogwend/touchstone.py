@@ -33,9 +33,9 @@ def read_network(path, z0):
                          name=Path(path).stem)
 
 
-def touchstone_text(network):
+def touchstone_text(network, name=None):
     # version 1.0 has a single reference, and scikit-rf would renormalise to it
-    return network.write_touchstone(return_string=True, version="2.0", skrf_comment=False)
+    return network.write_touchstone(name or network.name, return_string=True, version="2.0", skrf_comment=False)
 
 
 def main(argv=None):
