@@ -2,8 +2,8 @@
 
 // Calibration controller packed into one input and one output vector for d_cosim
 module fogwend_cal_cosim (
-  input  logic [2:0]  din,
-  output logic [12:0] dout
+  input  logic [3:0]  din,
+  output logic [13:0] dout
 );
 
   logic [4:0] code1;
@@ -11,18 +11,21 @@ module fogwend_cal_cosim (
   logic       sel;
   logic       half;
   logic       ready;
+  logic       fault;
 
   fogwend_cal core (
     .clk   (din[0]),
     .en    (din[1]),
+    .stby  (din[3]),
     .cmp   (din[2]),
     .code1 (code1),
     .code2 (code2),
     .sel   (sel),
     .half  (half),
-    .ready (ready)
+    .ready (ready),
+    .fault (fault)
   );
 
-  assign dout = {ready, half, sel, code2, code1};
+  assign dout = {fault, ready, half, sel, code2, code1};
 
 endmodule
