@@ -1,12 +1,16 @@
-* Fogwend chip: power-up, calibration with the logic in d_cosim, then an 83.5 GHz tone
+* Fogwend chip: power-up, calibration with the logic in d_cosim, one standby cycle, then an 83.5 GHz tone
 .include $ROOT/spice/fogwend.spice
 .options method=gear reltol=1e-4
 
 * timing
 * CLK rises at 25 ns + k 50 ns. EN rises mid-cycle, 400 ns after the supply and IREF ramps end.
+* Ready comes 24 edges after EN. STBY is high for 300 ns from 1.31 us after EN, and the tone
+* starts 200 ns after the wake.
 .param tramp=100n
 .param ten=500n
-.param ttone={ten+1300n}
+.param tsb={ten+1310n}
+.param twake={tsb+300n}
+.param ttone={twake+200n}
 * supply-order and IREF runs move these: VDD and IREF ramp starts, IREF level, start of the VCE window
 .param tvdd=0
 .param tiref=0
@@ -33,6 +37,8 @@ vclk clksrc 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
 rclk clksrc clk 50
 ven ensrc 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
 ren ensrc en 50
+vstby stbysrc 0 pwl(0 0 {tsb} 0 {tsb+200p} {vdd} {twake} {vdd} {twake+200p} 0)
+rstby stbysrc stby 50
 
 * RF tone: one period in 24 straight pieces, repeated
 * Every corner of the PWL is a breakpoint, so the tone window runs at 0.5 ps steps while the
@@ -55,6 +61,7 @@ rload rfoutp rfoutn 100
 
 * pin loads of the test outputs
 cready ready 0 50f
+cfault fault 0 50f
 ccode14 code1_4 0 50f
 ccode13 code1_3 0 50f
 ccode12 code1_2 0 50f
@@ -66,13 +73,13 @@ ccode22 code2_2 0 50f
 ccode21 code2_1 0 50f
 ccode20 code2_0 0 50f
 
-xchip rfin rfoutp rfoutn vdd vddh vss iref clk en ready
+xchip rfin rfoutp rfoutn vdd vddh vss iref clk en stby ready fault
 + code1_4 code1_3 code1_2 code1_1 code1_0 code2_4 code2_3 code2_2 code2_1 code2_0 fogwend
 
 * stage currents from the coils
 * Stage 1 collectors draw through the interstage primary. The cascode's common-emitter pair is its
 * emitter coils less the base current through the interstage secondary.
-.save v(vdd) v(vddh) i(vdd) i(vddh) v(en) v(ready) v(tone) v(rfoutp) v(rfoutn)
+.save v(vdd) v(vddh) i(vdd) i(vddh) v(en) v(stby) v(ready) v(fault) v(tone) v(rfoutp) v(rfoutn)
 .save v(code1_4) v(code1_3) v(code1_2) v(code1_1) v(code1_0)
 .save v(code2_4) v(code2_3) v(code2_2) v(code2_1) v(code2_0)
 .save i(l.xchip.xlna.xinter.lp1) i(l.xchip.xlna.xinter.lp2)
@@ -83,6 +90,8 @@ xchip rfin rfoutp rfoutn vdd vddh vss iref clk en ready
 
 .tran 1n {ttone+1.2n} 0 1n
 .csparam ten={ten}
+.csparam tsb={tsb}
+.csparam twake={twake}
 .csparam ttone={ttone}
 .csparam tvce={tvce}
 .csparam fin={fin}
@@ -96,7 +105,8 @@ let vhalf = vdd_read / 2
 let target = 8m
 let t_code16 = ten - 100n
 let t_enable = ten - 10n
-let t_after_ready = ttone - 100n
+let t_after_ready = tsb - 100n
+let t_after_wake = ttone - 100n
 
 * enable to ready, in whole clock periods
 meas tran t_en when v(en)=$&vhalf rise=1
@@ -104,21 +114,36 @@ meas tran t_ready when v(ready)=$&vhalf rise=1
 let ready_cycles = floor((t_ready - t_en) / 50n) + 1
 echo "ready_cycles = $&ready_cycles"
 
-* trimmed codes read from the pins
+* trimmed codes read from the pins, before standby and at the end
 let code1 = 16*(v(code1_4) gt vhalf) + 8*(v(code1_3) gt vhalf) + 4*(v(code1_2) gt vhalf) + 2*(v(code1_1) gt vhalf) + (v(code1_0) gt vhalf)
 let code2 = 16*(v(code2_4) gt vhalf) + 8*(v(code2_3) gt vhalf) + 4*(v(code2_2) gt vhalf) + 2*(v(code2_1) gt vhalf) + (v(code2_0) gt vhalf)
 let code1_final = code1[length(code1) - 1]
 let code2_final = code2[length(code2) - 1]
 echo "code1 = $&code1_final"
 echo "code2 = $&code2_final"
+let t_codes = tsb - 10n
+let bits_changed = 0
+foreach pin code1_4 code1_3 code1_2 code1_1 code1_0 code2_4 code2_3 code2_2 code2_1 code2_0
+  meas tran before_$pin find v($pin) at=$&t_codes
+  let after = v($pin)[length(time) - 1]
+  let bits_changed = bits_changed + ((before_$pin gt vhalf) ne (after gt vhalf))
+end
+echo "code_bits_changed = $&bits_changed"
+
+* fault flag: its highest level from EN on, as a logic level
+meas tran fault_max max v(fault) from=$&ten to=$&ttone
+let fault_flag = fault_max gt vhalf
+echo "fault = $&fault_flag"
 
 * summed collector currents of each stage
 let ic1 = i(l.xchip.xlna.xinter.lp2) - i(l.xchip.xlna.xinter.lp1)
 let ic2 = i(l.xchip.xlna.xle2p.l1) + i(l.xchip.xlna.xle2n.l1) + i(l.xchip.xlna.xinter.ls1) - i(l.xchip.xlna.xinter.ls2)
 meas tran ic1_code16 avg ic1 from=$&t_code16 to=$&t_enable
 meas tran ic2_code16 avg ic2 from=$&t_code16 to=$&t_enable
-meas tran ic1_trim avg ic1 from=$&t_after_ready to=$&ttone
-meas tran ic2_trim avg ic2 from=$&t_after_ready to=$&ttone
+meas tran ic1_ready avg ic1 from=$&t_after_ready to=$&tsb
+meas tran ic2_ready avg ic2 from=$&t_after_ready to=$&tsb
+meas tran ic1_trim avg ic1 from=$&t_after_wake to=$&ttone
+meas tran ic2_trim avg ic2 from=$&t_after_wake to=$&ttone
 let ic1_ma = ic1_trim * 1e3
 let ic2_ma = ic2_trim * 1e3
 let ic1_error_pct = 100 * abs(ic1_trim - target) / target
@@ -132,17 +157,38 @@ echo "ic2_error_pct = $&ic2_error_pct"
 echo "ic1_untrimmed_pct = $&ic1_untrimmed_pct"
 echo "ic2_untrimmed_pct = $&ic2_untrimmed_pct"
 
-* power of both supplies after ready, before the tone
+* power of both supplies after the wake, before the tone, and over the last 100 ns of standby
 let supply_power = -v(vdd) * i(vdd) - v(vddh) * i(vddh)
-meas tran power_avg avg supply_power from=$&t_after_ready to=$&ttone
+meas tran power_avg avg supply_power from=$&t_after_wake to=$&ttone
 let power_mw = power_avg * 1e3
 echo "power_mw = $&power_mw"
+let t_standby = twake - 100n
+meas tran standby_avg avg supply_power from=$&t_standby to=$&twake
+let standby_power_mw = standby_avg * 1e3
+echo "standby_power_mw = $&standby_power_mw"
 
-* cascode voltages: with EN low, during the search and after ready
+* wake: the last time either stage current is 1 % off its value before standby, up to the tone
+* A current still off at the tone gives the whole 200 ns.
+let off = max(abs(ic1 / ic1_ready - 1), abs(ic2 / ic2_ready - 1))
+meas tran off_end find off at=$&ttone
+meas tran t_settled when off=0.01 cross=last from=$&twake to=$&ttone
+let wake_ns = (t_settled - twake) * 1e9
+if off_end ge 0.01
+  let wake_ns = (ttone - twake) * 1e9
+end
+echo "wake_ns = $&wake_ns"
+
+* cascode voltages: with EN low, during the search, after ready and through the standby cycle,
+* wherever stage 2 carries more than 1 mA; both devices at the end of standby
 let vce_cb = max(v(xchip.xlna.c2ps) - v(xchip.xlna.xstage2.xp), v(xchip.xlna.c2ns) - v(xchip.xlna.xstage2.xn))
 let vce_ce = max(v(xchip.xlna.xstage2.xp) - v(xchip.xlna.e2ps), v(xchip.xlna.xstage2.xn) - v(xchip.xlna.e2ns))
-meas tran vce_cb_max_v max vce_cb from=$&tvce to=$&ttone
-meas tran vce_ce_max_v max vce_ce from=$&tvce to=$&ttone
+let conducting = ic2 gt 1m
+let vce_cb_on = vce_cb * conducting
+let vce_ce_on = vce_ce * conducting
+meas tran vce_cb_max_v max vce_cb_on from=$&tvce to=$&ttone
+meas tran vce_ce_max_v max vce_ce_on from=$&tvce to=$&ttone
+meas tran vce_cb_standby_v find vce_cb at=$&twake
+meas tran vce_ce_standby_v find vce_ce at=$&twake
 
 * tone at the fundamental, over 40 periods after 0.5 ns of settling
 * Both the source and the output are projected on the same cosine and sine, so the straight
@@ -166,10 +212,10 @@ echo "time_points = $&points"
 
 * calibration waveforms for the datasheet plots
 * linearize leaves its 1 ns grid as the current plot, so it must stay after every measurement.
-linearize code1 code2 v(en) v(ready) ic1 ic2
+linearize code1 code2 v(en) v(ready) ic1 ic2 v(stby) supply_power
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.dat code1 code2 v(en) v(ready) ic1 ic2
+wrdata calibration.dat code1 code2 v(en) v(ready) ic1 ic2 v(stby) supply_power
 .endc
 
 .end

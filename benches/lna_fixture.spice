@@ -23,5 +23,8 @@ vd2n3 d2n3 0 {vdd}
 vd2n4 d2n4 0 0
 vh2n h2n 0 {vdd}
 
+* standby off, STBYB on the VDD source
+vstby stby 0 0
+
 xlna rfin rfoutp rfoutn vdd vddh vss iref d1n0 d1n1 d1n2 d1n3 d1n4 h1n
-+ d2n0 d2n1 d2n2 d2n3 d2n4 h2n rt1 rt2 fogwend_lna
++ d2n0 d2n1 d2n2 d2n3 d2n4 h2n rt1 rt2 stby vdd fogwend_lna

@@ -10,6 +10,9 @@ from fogwend import MeasurementError
 AMPLIFIER = "spice/fogwend_lna.spice"
 CODES = (0, 16, 31)
 
+# Bias nets of a stage block: the reference pin, and the standby controls in their on state
+STANDBY_OFF = {"PBIAS": "iref", "STBY": "0", "STBYB": "vdd", "SH": "0", "SHB": "vddh"}
+
 # Every RF block sits between 100 ohm differential ports, except the 50 ohm input.
 # The bias nets of a passive block are grounded, as the supplies and the decoupled
 # centre taps are for the differential signal.
@@ -24,7 +27,7 @@ BLOCKS = {
         "ports": [("B1P", "B1N", 100), ("C1P", "C1N", 100)],
         "grounded": ["VSS"],
         "feeds": {"BCT1": ["B1P", "B1N"], "VDD": ["C1P", "C1N"]},
-        "renamed": {"PBIAS": "iref"},
+        "renamed": STANDBY_OFF,
         "dac": 1,
     },
     "interstage": {
@@ -37,7 +40,7 @@ BLOCKS = {
         "ports": [("B2P", "B2N", 100), ("C2P", "C2N", 100)],
         "grounded": ["VSS"],
         "feeds": {"BCT2": ["B2P", "B2N"], "VDDH": ["C2P", "C2N"]},
-        "renamed": {"PBIAS": "iref"},
+        "renamed": STANDBY_OFF,
         "dac": 2,
     },
     "output": {
@@ -307,7 +310,7 @@ def tone_deck(name, code, instances, header, netlist, root):
     stage = BLOCKS[name]["dac"]
     neighbours = TONE_CHAIN[name]
     owned = [item for block in neighbours for item in block_instances(block, instances)]
-    nets = {"VSS": "0", "PBIAS": "iref"}
+    nets = {"VSS": "0"} | STANDBY_OFF
     if name == "stage1":
         nets["BCT2"] = "0"
     source_block, load_block = BLOCKS[neighbours[0]], BLOCKS[neighbours[-1]]

@@ -4,7 +4,7 @@
 .include $ROOT/spice/buses.spice
 
 .subckt fogwend_lna RFIN RFOUTP RFOUTN VDD VDDH VSS PBIAS
-+ D1N0 D1N1 D1N2 D1N3 D1N4 H1N D2N0 D2N1 D2N2 D2N3 D2N4 H2N RT1 RT2
++ D1N0 D1N1 D1N2 D1N3 D1N4 H1N D2N0 D2N1 D2N2 D2N3 D2N4 H2N RT1 RT2 STBY STBYB
 
 * input match and balun
 * Capacitance on both windings shares the balun's magnetizing current, which keeps its Q-12 loss near
@@ -95,10 +95,14 @@ XBUSC2N C2N C2NS VSS fw_bus l=2.33p r=1.14
 XRSHUNT C2P C2N VSS rppd w=2e-6 l=7.6e-6 m=1 b=0
 
 * bias: DACs, replicas, cascode base
-XDAC1 VDD VSS PBIAS D1N0 D1N1 D1N2 D1N3 D1N4 H1N IDAC1 idac5
-XDAC2 VDD VSS PBIAS D2N0 D2N1 D2N2 D2N3 D2N4 H2N IDAC2 idac5
-XREP1 VDDH VSS IDAC1 VB1 RT1 bias_replica
-XREP2 VDDH VSS IDAC2 VB2 RT2 bias_replica
-XCAS VDDH VSS VCAS VB2 cascode_bias
+XDAC1 VDD VSS PBIAS D1N0 D1N1 D1N2 D1N3 D1N4 H1N IDAC1 STBY STBYB idac5
+XDAC2 VDD VSS PBIAS D2N0 D2N1 D2N2 D2N3 D2N4 H2N IDAC2 STBY STBYB idac5
+XREP1 VDDH VSS IDAC1 VB1 RT1 STBY SHB bias_replica
+XREP2 VDDH VSS IDAC2 VB2 RT2 STBY SHB bias_replica
+XCAS VDDH VSS VCAS VB2 STBY SH cascode_bias
+
+* standby
+* STBY and STBYB are VDD logic. The DAC bits are already off in standby (the macro gates them).
+XSHIFT VDDH VSS STBY STBYB SH SHB stby_shift
 
 .ends fogwend_lna

@@ -162,3 +162,20 @@ N 2080 -20 2080 -10 {lab=VB}
 C {sg13g2_pr/cap_cmim.sym} 2080 20 0 0 {name=CVB2 model=cap_cmim w=31.57e-6 l=31.57e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 50 0 0 {name=p31 lab=VSS}
 T {Base node decoupling, 3 pF in two plates} 1940 -70 0 0 0.25 0.25 {}
+C {ipin.sym} 160 -600 0 0 {name=p40 lab=STBY}
+C {ipin.sym} 160 -560 0 0 {name=p41 lab=SHB}
+
+T {Standby} 1300 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=MNHOLD w=0.5e-6 l=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the turn-around's gates low once the DAC is off} 1340 500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 450 0 1 {name=p42 lab=IDAC}
+C {lab_pin.sym} 1280 480 0 0 {name=p43 lab=STBY}
+C {lab_pin.sym} 1320 480 0 1 {name=p44 lab=VSS}
+C {lab_pin.sym} 1320 510 0 1 {name=p45 lab=VSS}
+C {lab_pin.sym} 200 100 0 0 {name=p46 lab=PG}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 640 0 0 {name=MPHOLD w=1e-6 l=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pulls the output mirror's gates to VDDH in standby} 1340 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 610 0 1 {name=p47 lab=VDDH}
+C {lab_pin.sym} 1320 640 0 1 {name=p48 lab=VDDH}
+C {lab_pin.sym} 1280 640 0 0 {name=p49 lab=SHB}
+C {lab_pin.sym} 1320 670 0 1 {name=p50 lab=PG}

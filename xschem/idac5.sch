@@ -32,9 +32,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=p4 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=p5 lab=VDD}
 N 20 30 20 120 {lab=NFIX}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=MSWFIX w=0.5u l=0.13u ng=1 m=96 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 150 0 0 {name=p6 lab=VSS}
+C {lab_pin.sym} -20 150 0 0 {name=p6 lab=STBY}
 C {lab_pin.sym} 20 150 0 1 {name=p7 lab=VDD}
-T {Always on, so the floor sees the same switch drop as the bits} -100 190 0 1 0.25 0.25 {}
+T {On except in standby, so the floor sees the same switch drop as the bits} -100 190 0 1 0.25 0.25 {}
 N 20 180 20 260 {lab=OUT}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MSRCB4[1:0] w=32u l=4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -161,15 +161,24 @@ N 1040 300 1360 300 {lab=DUMP}
 N 1360 300 1680 300 {lab=DUMP}
 N 1680 300 2000 300 {lab=DUMP}
 N 2000 300 2220 300 {lab=DUMP}
-N 2220 300 2220 330 {lab=DUMP}
-N 2220 330 2220 350 {lab=DUMP}
-N 2180 330 2220 330 {lab=DUMP}
-N 2180 330 2180 380 {lab=DUMP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 380 0 0 {name=MNDUMP w=20e-6 l=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 410 0 1 {name=p45 lab=VSS}
-C {lab_pin.sym} 2220 380 0 1 {name=p46 lab=VSS}
-T {Idle units are steered into MNDUMP, an hv diode at the turn-around's current density, rather than to VSS. The dump node then sits close to OUT, so a unit's drain hardly moves when it switches and PBIAS is not kicked.} 2000 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 440 0 0 {name=MNDUMP w=20e-6 l=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 470 0 1 {name=p45 lab=VSS}
+C {lab_pin.sym} 2220 440 0 1 {name=p46 lab=VSS}
+C {lab_pin.sym} 2220 410 0 1 {name=p48 lab=DUMP}
+C {lab_pin.sym} 2180 440 0 0 {name=p49 lab=DUMP}
+C {lab_pin.sym} 2220 300 0 1 {name=p50 lab=DUMP}
+T {Idle units are steered into MNDUMP, an hv diode at the turn-around's current density, rather than to VSS. The dump node then sits close to OUT, so a unit's drain hardly moves when it switches and PBIAS is not kicked.} 2000 500 0 0 0.25 0.25 {}
 
 C {capa.sym} 2340 290 0 0 {name=CWIRE m=1 value=2.13f lvs_ignore=open}
 C {lab_pin.sym} 2340 320 0 1 {name=p47 lab=VSS}
 T {Wire-load estimate of OUT, 2.13 fF} 2360 340 0 0 0.25 0.25 {}
+C {ipin.sym} -120 -240 0 0 {name=p53 lab=STBY}
+C {ipin.sym} -120 -200 0 0 {name=p54 lab=STBYB}
+C {lab_pin.sym} 20 120 0 0 {name=p51 lab=NFIX}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 150 0 0 {name=MDUMPFIX w=0.5u l=0.13u ng=1 m=96 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 120 0 1 {name=p52 lab=NFIX}
+C {lab_pin.sym} 100 150 0 0 {name=p55 lab=STBYB}
+C {lab_pin.sym} 140 150 0 1 {name=p56 lab=VDD}
+C {lab_pin.sym} 140 180 0 1 {name=p57 lab=DUMP}
+T {In standby every unit, the floor included, runs into the dump. The sources then keep their
+drain voltage and PBIAS gets no kick on wake, which cost 30 % of overshoot when they were cut.} -100 230 0 1 0.25 0.25 {}
