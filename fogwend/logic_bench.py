@@ -15,7 +15,8 @@ RTL = ROOT / "rtl" / "fogwend_cal.sv"
 BENCH = ROOT / "benches" / "cal_tb.sv"
 RESET_BENCH = ROOT / "benches" / "cal_reset_tb.sv"
 
-BENCH_SUMMARY = re.compile(r"^cal_tb: (PASS|FAIL) runs=(\d+) drops=(\d+) checks=(\d+) errors=(\d+)$")
+BENCH_SUMMARY = re.compile(
+    r"^cal_tb: (PASS|FAIL) runs=(\d+) drops=(\d+) standbys=(\d+) checks=(\d+) errors=(\d+)$")
 RESET_SUMMARY = re.compile(r"^cal_reset_tb: (PASS|FAIL) samples=(\d+) unknowns=(\d+)$")
 
 
@@ -32,16 +33,17 @@ def summary(text, pattern, name):
 
 def bench_failures(text, count):
     """Failed checks of the self-checking bench, from its output with +count=count."""
-    verdict, runs, drops, checks, errors = summary(text, BENCH_SUMMARY, "cal_tb")
-    runs, drops, checks, errors = int(runs), int(drops), int(checks), int(errors)
+    verdict, runs, drops, standbys, checks, errors = summary(text, BENCH_SUMMARY, "cal_tb")
+    runs, drops, standbys, checks, errors = int(runs), int(drops), int(standbys), int(checks), int(errors)
     if (verdict == "PASS") != (errors == 0):
         raise MeasurementError(f"cal_tb: verdict {verdict} with {errors} errors")
     reported = sum(1 for line in text.splitlines() if line.startswith("ERROR"))
     if (reported == 0) != (errors == 0):
         raise MeasurementError(f"cal_tb: {reported} ERROR lines with {errors} errors")
-    if runs < count or drops == 0 or checks == 0:
+    if runs < count or drops == 0 or standbys == 0 or checks == 0:
         raise MeasurementError(
-            f"cal_tb: {runs} runs, {drops} drops and {checks} checks, expected at least {count} runs")
+            f"cal_tb: {runs} runs, {drops} drops, {standbys} standbys and {checks} checks,"
+            f" expected at least {count} runs and at least one of each other")
     return errors
 
 

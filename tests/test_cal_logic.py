@@ -16,7 +16,7 @@ CASES = ROOT / "tests" / "cases"
 RTL = ROOT / "rtl" / "fogwend_cal.sv"
 COSIM_VVP = ROOT / "build" / "rtl" / "fogwend_cal_cosim.vvp"
 
-READY_CYCLES = 23
+READY_CYCLES = 24
 
 # Thresholds in cosim_smoke.sp
 SMOKE_CODE1 = 9
@@ -55,13 +55,13 @@ def value(text, name):
 
 # Summary lines of the two benches
 
-BENCH_PASS = "cal_tb: PASS runs=597 drops=157 checks=70994 errors=0\n"
+BENCH_PASS = "cal_tb: PASS runs=1079 drops=187 standbys=550 checks=192608 errors=0\n"
 RESET_PASS = "cal_reset_tb: PASS samples=216 unknowns=0\n"
 
 
 def test_bench_summary_known_answers():
     assert bench_failures("run 1: ...\n" + BENCH_PASS + "done\n", 400) == 0
-    failing = "ERROR 10 ns: a\nERROR 20 ns: b\ncal_tb: FAIL runs=597 drops=157 checks=70994 errors=4\n"
+    failing = "ERROR 10 ns: a\nERROR 20 ns: b\ncal_tb: FAIL runs=1079 drops=187 standbys=550 checks=192608 errors=4\n"
     assert bench_failures(failing, 400) == 4
     assert reset_unknowns(RESET_PASS) == 0
     assert reset_unknowns("UNKNOWN 5 ns: x\ncal_reset_tb: FAIL samples=216 unknowns=7\n") == 7
@@ -70,14 +70,17 @@ def test_bench_summary_known_answers():
 @pytest.mark.parametrize("text, message", [
     ("", "0 summary lines"),
     (BENCH_PASS + BENCH_PASS, "2 summary lines"),
-    ("cal_tb: PASS runs=597 checks=70994 errors=0\n", "garbled summary"),
-    ("cal_tb: PASS runs=597 drops=157 checks=70994 errors=x\n", "garbled summary"),
-    ("cal_tb: PASS runs=597 drops=157 checks=70994 errors=3\n", "verdict PASS with 3 errors"),
-    ("cal_tb: FAIL runs=597 drops=157 checks=70994 errors=0\n", "verdict FAIL with 0 errors"),
-    ("cal_tb: FAIL runs=597 drops=157 checks=70994 errors=3\n", "0 ERROR lines with 3 errors"),
+    ("cal_tb: PASS runs=1079 standbys=550 checks=192608 errors=0\n", "garbled summary"),
+    ("cal_tb: PASS runs=1079 drops=187 checks=192608 errors=0\n", "garbled summary"),
+    ("cal_tb: PASS runs=1079 drops=187 standbys=550 checks=192608 errors=x\n", "garbled summary"),
+    ("cal_tb: PASS runs=1079 drops=187 standbys=550 checks=192608 errors=3\n", "verdict PASS with 3 errors"),
+    ("cal_tb: FAIL runs=1079 drops=187 standbys=550 checks=192608 errors=0\n", "verdict FAIL with 0 errors"),
+    ("cal_tb: FAIL runs=1079 drops=187 standbys=550 checks=192608 errors=3\n", "0 ERROR lines with 3 errors"),
     ("ERROR 1 ns: a\n" + BENCH_PASS, "1 ERROR lines with 0 errors"),
-    ("cal_tb: PASS runs=399 drops=157 checks=70994 errors=0\n", "expected at least 400 runs"),
-    ("cal_tb: PASS runs=597 drops=0 checks=70994 errors=0\n", "expected at least 400 runs"),
+    ("cal_tb: PASS runs=399 drops=187 standbys=550 checks=192608 errors=0\n", "expected at least 400 runs"),
+    ("cal_tb: PASS runs=1079 drops=0 standbys=550 checks=192608 errors=0\n", "expected at least 400 runs"),
+    ("cal_tb: PASS runs=1079 drops=187 standbys=0 checks=192608 errors=0\n", "0 standbys"),
+    ("cal_tb: PASS runs=1079 drops=187 standbys=550 checks=0 errors=0\n", "0 checks"),
 ])
 def test_bench_summary_garbled(text, message):
     with pytest.raises(MeasurementError, match=re.escape(message)):
@@ -125,7 +128,39 @@ def test_wrong_comparator_sense_counts_failures(tmp_path):
 
 def test_code_left_out_of_the_clear_counts_unknowns(tmp_path):
     require("iverilog")
-    rtl = slipped(tmp_path, "      code1  <= MIDSCALE;\n", "")
+    rtl = slipped(tmp_path, "      code1     <= MIDSCALE;\n", "")
+    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
+    assert failures > 0
+    assert unknowns > 0
+
+
+def test_standby_ignored_counts_failures(tmp_path):
+    require("iverilog")
+    rtl = slipped(tmp_path, "if (!run || stby_sync) begin", "if (!run) begin")
+    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
+    assert failures > 0
+    assert unknowns == 0
+
+
+def test_standby_pulse_between_edges_missed_counts_failures(tmp_path):
+    require("iverilog")
+    rtl = slipped(tmp_path, "always_ff @(posedge clk or posedge stby)", "always_ff @(posedge clk)")
+    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
+    assert failures > 0
+    assert unknowns == 0
+
+
+def test_fault_from_code2_missed_counts_failures(tmp_path):
+    require("iverilog")
+    rtl = slipped(tmp_path, "fault <= at_rail(code1) || at_rail(code2);", "fault <= at_rail(code1);")
+    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
+    assert failures > 0
+    assert unknowns == 0
+
+
+def test_fault_left_out_of_the_clear_counts_unknowns(tmp_path):
+    require("iverilog")
+    rtl = slipped(tmp_path, "      fault     <= 1'b0;\n", "")
     failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
     assert failures > 0
     assert unknowns > 0
