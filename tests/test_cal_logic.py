@@ -18,10 +18,14 @@ COSIM_VVP = ROOT / "build" / "rtl" / "fogwend_cal_cosim.vvp"
 
 READY_CYCLES = 24
 
-# Thresholds in cosim_smoke.sp
+# Thresholds in cosim_smoke.sp: stage 2's is beyond the range in the second search
 SMOKE_CODE1 = 9
 SMOKE_CODE2 = 20
+SMOKE_CODE2_HIGH = 31
 IDLE_CODE = 16
+
+# STBY in the second search of cosim_smoke.sp falls after edge 6, so ready comes at edge 6 + 1 + 24
+SMOKE_STBY_READY_CYCLES = 6 + 1 + READY_CYCLES
 
 
 def require(tool):
@@ -213,3 +217,15 @@ def test_cosim_smoke(tmp_path):
     assert value(output, "idle_code") == IDLE_CODE
     assert value(output, "code1") == SMOKE_CODE1
     assert value(output, "code2") == SMOKE_CODE2
+    assert value(output, "fault") == 0
+
+    # STBY after ready changes nothing
+    assert value(output, "code1_after_stby") == SMOKE_CODE1
+    assert value(output, "code2_after_stby") == SMOKE_CODE2
+    assert value(output, "ready_after_stby") == 1
+
+    # STBY in the second search starts it again; code2 at the rail raises FAULT
+    assert value(output, "ready_cycles_stby") == SMOKE_STBY_READY_CYCLES
+    assert value(output, "code1_stby") == SMOKE_CODE1
+    assert value(output, "code2_stby") == SMOKE_CODE2_HIGH
+    assert value(output, "fault_stby") == 1
