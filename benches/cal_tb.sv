@@ -474,7 +474,7 @@ module cal_tb;
     edge0_at = $realtime + (ahead - 1) * PERIOD;
   endtask
 
-  // EN rises phase_ns after edge 0, the outputs checked idle at each edge before
+  // EN rises phase_ns after edge 0, the outputs checked idle at each edge still to come before it
   task automatic raise_en_at(input real phase_ns, input string label);
     while ($realtime + PERIOD < edge0_at - 0.1) begin
       @(posedge clk);
@@ -576,8 +576,8 @@ module cal_tb;
   endtask
 
   // Ready edge of a search with one STBY pulse that rises after edge d and falls after edge r:
-  // ready comes 24 edges after edge r if STBY rose by edge 21, so that the restart at d + 3 comes
-  // before ready, and fell after edge 0; otherwise ready stays at edge 24.
+  // edge r + 1 is the first to find STBY low and ready comes 24 edges after it, if d is at most 21
+  // (the restart at edge d + 3 comes by edge 24) and r at least 0; otherwise ready stays at 24.
   function automatic int ready_edge(input int d, input int r);
     ready_edge = d <= STBY_RESTART_LAST && r >= 0 ? r + 1 + READY_CYCLES : READY_CYCLES;
   endfunction
