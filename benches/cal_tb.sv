@@ -796,13 +796,16 @@ module cal_tb;
   task automatic stuck_run(input bit on1, input bit on2, input bit level, input real other);
     real t1;
     real t2;
+    string how;
+    string where;
     t1 = on1 ? (level ? -40.0 : 1000.0) : other;
     t2 = on2 ? (level ? -40.0 : 1000.0) : other;
+    how = level ? "high" : "low";
+    where = on1 && on2 ? "both stages" : on1 ? "stage 1" : "stage 2";
     stuck1 = on1;
     stuck2 = on2;
     stuck_level = level;
-    complete_run(t1, t2, 0.0, 1'b0, $sformatf("comparator stuck %s on %s", level ? "high" : "low",
-                                               on1 && on2 ? "both stages" : on1 ? "stage 1" : "stage 2"));
+    complete_run(t1, t2, 0.0, 1'b0, {"comparator stuck ", how, " on ", where});
     stuck1 = 1'b0;
     stuck2 = 1'b0;
     hold_low(1 + pick(2));
