@@ -105,7 +105,6 @@ let vhalf = vdd_read / 2
 let target = 8m
 let t_code16 = ten - 100n
 let t_enable = ten - 10n
-let t_after_ready = tsb - 100n
 let t_after_wake = ttone - 100n
 
 * enable to ready, in whole clock periods
@@ -140,8 +139,6 @@ let ic1 = i(l.xchip.xlna.xinter.lp2) - i(l.xchip.xlna.xinter.lp1)
 let ic2 = i(l.xchip.xlna.xle2p.l1) + i(l.xchip.xlna.xle2n.l1) + i(l.xchip.xlna.xinter.ls1) - i(l.xchip.xlna.xinter.ls2)
 meas tran ic1_code16 avg ic1 from=$&t_code16 to=$&t_enable
 meas tran ic2_code16 avg ic2 from=$&t_code16 to=$&t_enable
-meas tran ic1_ready avg ic1 from=$&t_after_ready to=$&tsb
-meas tran ic2_ready avg ic2 from=$&t_after_ready to=$&tsb
 meas tran ic1_trim avg ic1 from=$&t_after_wake to=$&ttone
 meas tran ic2_trim avg ic2 from=$&t_after_wake to=$&ttone
 let ic1_ma = ic1_trim * 1e3
@@ -167,26 +164,25 @@ meas tran standby_avg avg supply_power from=$&t_standby to=$&twake
 let standby_power_mw = standby_avg * 1e3
 echo "standby_power_mw = $&standby_power_mw"
 
-* wake: the last time either stage current is 1 % off its value before standby, up to the tone
-* A current still off at the tone gives the whole 200 ns.
-let off = max(abs(ic1 / ic1_ready - 1), abs(ic2 / ic2_ready - 1))
-meas tran off_end find off at=$&ttone
-meas tran t_settled when off=0.01 cross=last from=$&twake to=$&ttone
-let wake_ns = (t_settled - twake) * 1e9
-if off_end ge 0.01
-  let wake_ns = (ttone - twake) * 1e9
-end
-echo "wake_ns = $&wake_ns"
-
-* cascode voltages: with EN low, during the search, after ready and through the standby cycle,
-* wherever stage 2 carries more than 1 mA; both devices at the end of standby
+* cascode voltages: with EN low, during the search, after ready and from 100 ns after the wake
 let vce_cb = max(v(xchip.xlna.c2ps) - v(xchip.xlna.xstage2.xp), v(xchip.xlna.c2ns) - v(xchip.xlna.xstage2.xn))
 let vce_ce = max(v(xchip.xlna.xstage2.xp) - v(xchip.xlna.e2ps), v(xchip.xlna.xstage2.xn) - v(xchip.xlna.e2ns))
+let t_woken = twake + 100n
+meas tran vce_cb_run max vce_cb from=$&tvce to=$&tsb
+meas tran vce_ce_run max vce_ce from=$&tvce to=$&tsb
+meas tran vce_cb_woken max vce_cb from=$&t_woken to=$&ttone
+meas tran vce_ce_woken max vce_ce from=$&t_woken to=$&ttone
+let vce_cb_max_v = max(vce_cb_run, vce_cb_woken)
+let vce_ce_max_v = max(vce_ce_run, vce_ce_woken)
+echo "vce_cb_max_v = $&vce_cb_max_v"
+echo "vce_ce_max_v = $&vce_ce_max_v"
+
+* on entry to standby and on wake, wherever stage 2 carries more than 1 mA, and at the end of standby
 let conducting = ic2 gt 1m
 let vce_cb_on = vce_cb * conducting
 let vce_ce_on = vce_ce * conducting
-meas tran vce_cb_max_v max vce_cb_on from=$&tvce to=$&ttone
-meas tran vce_ce_max_v max vce_ce_on from=$&tvce to=$&ttone
+meas tran vce_cb_cycle_v max vce_cb_on from=$&tsb to=$&t_woken
+meas tran vce_ce_cycle_v max vce_ce_on from=$&tsb to=$&t_woken
 meas tran vce_cb_standby_v find vce_cb at=$&twake
 meas tran vce_ce_standby_v find vce_ce at=$&twake
 
@@ -210,12 +206,14 @@ echo "gain_db = $&gain_db"
 let points = length(time)
 echo "time_points = $&points"
 
-* calibration waveforms for the datasheet plots
+* calibration and standby waveforms for the datasheet plots
 * linearize leaves its 1 ns grid as the current plot, so it must stay after every measurement.
-linearize code1 code2 v(en) v(ready) ic1 ic2 v(stby) supply_power
+let idd = -i(vdd)
+let iddh = -i(vddh)
+linearize code1 code2 v(en) v(ready) ic1 ic2 v(stby) idd iddh
 set wr_singlescale
 set wr_vecnames
-wrdata calibration.dat code1 code2 v(en) v(ready) ic1 ic2 v(stby) supply_power
+wrdata calibration.dat code1 code2 v(en) v(ready) ic1 ic2 v(stby) idd iddh
 .endc
 
 .end

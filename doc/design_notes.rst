@@ -1114,3 +1114,51 @@ Clone path with capitals
    A clean clone in a folder whose name had a capital letter failed the d_cosim smoke test, since
    ngspice lowercases the path of the Icarus image in the model card and then cannot open it. CI
    clones into a lowercase path, and the README says so.
+
+Overshoot on wake from the DAC sources
+   The first standby cut every DAC unit off, switch and dump alike. On wake the stage currents rose
+   to 10.6 mA, a third above their value before standby, and took more than 60 ns to come back
+   within 1 % (standby bench at typ, signoff sim, schematic stages). With no path, each unit's
+   drain had risen to VDD, and on wake the drains of all 80 units fell by about 0.5 V at once. Their
+   gate-drain charge pulled PBIAS down by 37 mV, and PBIAS recovers slowly through the IREF diode
+   with its 25 pF of gates. In standby every unit, the floor included, now runs into the dump
+   (MDUMPFIX), so the drains keep their voltage. The overshoot fell to 5 % and the wake to 52 ns,
+   for 0.3 mW more in standby.
+
+Cascode through standby
+   The cascode base divider draws about 0.3 mA from VDDH once VB2 falls, so it has to be switched
+   off in standby. What the cascode bases do while their divider is open decides what either
+   stage-2 device sees while the current dies away on entry and comes back on wake. The chip
+   bench holds the highest VCE of either device wherever stage 2 carries more than 1 mA, from
+   STBY rising to 100 ns after it falls (rows cascode_vce_cb_standby_cycle and
+   cascode_vce_ce_standby_cycle). The attempts, each at typ on the standby bench (signoff sim,
+   schematic stages):
+
+   1. The top of the divider switched off and VCAS pulled to VSS. On wake VCAS needs about 10 ns
+      to climb back through RTOP and the VCAS capacitors, and the common-base device saw 2.49 V
+      while the stage current was already up.
+   2. Both ends of the divider switched off and the bases held at 0.89 of VDDH by 1 Mohm of rhigh,
+      their level while the stage runs. On entry the current dies over about 10 ns while VCAS
+      stays put, and at 1 to 2 mA the common-emitter device saw 1.45 V.
+   3. As in 2, with a capacitor from VCAS to the divider's diode node, so that VCAS follows that
+      node's steps at about the divider's ratio: 1.32 V. On wake the diode node is pulled back up
+      only through RBOTTOM, and VCAS lagged VB2 by several ns.
+   4. The capacitor (CCOMP, 1.5 pF) from VCAS to VB2, which the replica drives hard, and the
+      holders at 0.62 of VDDH, where the divider sits with VB2 at 0. Entry then stays under
+      1.25 V, but VB2 rises by 0.6 V in 2 ns on wake, ahead of the stage's own bases, and the
+      common-emitter device sees 1.31 V at typ, 1.39 V at fast_cold and 1.43 V at fast_hot for
+      about 2 ns at 1 to 3 mA (chip bench, signoff sim). A larger or smaller CCOMP, and CCOMP on the
+      diode node, gave 1.32 to 1.38 V at typ.
+
+   The fourth is kept. Its common-base row is met at every corner and the common-emitter row is
+   listed. What is left is the speed of VB2 on wake against the 3 ns that the divider needs to
+   follow it. In standby itself both devices sit between 1.10 and 1.44 V with no current.
+
+Wake read through the comparator's kick
+   The chip bench first took the wake time from its own stage currents and gave 192 ns at
+   fast_cold and fast_hot, where both currents had been within 1 % from about 60 ns on. The
+   comparator keeps its clock in standby and after READY, and its kick reaches the DAC sources
+   through VREF's copy device and PBIAS, which puts a ripple of about 0.3 % on both stage
+   currents at every clock edge, with narrow spikes past 1 % at the fast corners. The wake row now
+   comes from the standby bench, where the amplifier runs at fixed codes with no clock. The ripple
+   itself is in the bias rows of the chip bench, which average over 100 ns.

@@ -36,6 +36,10 @@ CHIP_RUNS = [
     ("iref_late", "typ", dict(tiref="1u"), None),
 ]
 
+# stage currents at the typical corner's trimmed codes, frozen, at both ends of the temperature range
+DRIFT_CODES = dict(code1="16", code2="14")
+DRIFT_TEMPS = (-20, 27, 85)
+
 VECTOR_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*(?:[eE][-+]?\d+)?|nan|inf))\b", re.I)
 
 
@@ -147,6 +151,20 @@ def verdicts(bench, figures, table):
     return lines
 
 
+def drift_lines(results):
+    """Each stage current's change from 27 C at both ends of the range, codes frozen."""
+    currents = {corner["temp"]: figures for name, bench, corner, figures, _ in results if bench == "drift"}
+    lines = ["", f"drift at codes {DRIFT_CODES['code1']} / {DRIFT_CODES['code2']} with the half units, typical process:"]
+    for stage in ("ic1_ma", "ic2_ma"):
+        if not all(stage in currents.get(temp, {}) for temp in DRIFT_TEMPS):
+            lines.append(f"    {stage}: DID NOT RUN at every temperature")
+            continue
+        middle = currents[27][stage]
+        steps = ", ".join(f"{100 * (currents[temp][stage] / middle - 1):+.2f} % at {temp} C" for temp in DRIFT_TEMPS if temp != 27)
+        lines.append(f"    {stage}: {middle:.4f} mA at 27 C, {steps}")
+    return lines
+
+
 def main():
     limits = tomllib.loads((ROOT / "signoff" / "fogwend.limits.toml").read_text())
     corners = {corner["name"]: dict(mos=corner["process"], hbt=corner.get("hbt", "typ"), res=corner.get("res", "typ"),
@@ -166,6 +184,7 @@ def main():
 
     jobs = [(name, corner, bench, None, None) for name, corner in CROSSINGS.items() for bench in SHORT_BENCHES]
     jobs += [(f"{kind}_{corner}", corners[corner], "chip", params, vddh) for kind, corner, params, vddh in CHIP_RUNS]
+    jobs += [(f"drift_{temp}c", dict(corners["typ"], temp=temp), "drift", DRIFT_CODES, None) for temp in DRIFT_TEMPS]
     workers = int(os.environ.get("CROSSING_JOBS", "3"))
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
@@ -183,6 +202,7 @@ def main():
             out.append("    DID NOT RUN: " + ("; ".join(errors[:3]) or "no figures printed"))
         out.append("    " + ", ".join(f"{key}={value:g}" for key, value in sorted(figures.items())))
         out.extend(verdicts(bench, figures, table))
+    out += drift_lines(results)
     RESULTS.write_text("\n".join(out) + "\n")
     print(f"crossings: {len(results)} runs, {failed} did not run; results in {RESULTS.relative_to(ROOT)}")
     return 1 if failed else 0

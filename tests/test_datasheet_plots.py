@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
-PLOTS = ["rf_s21.png", "rf_s11.png", "rf_s22.png", "rf_nf.png", "cal_transient.png"]
+PLOTS = ["rf_s21.png", "rf_s11.png", "rf_s22.png", "rf_nf.png", "cal_transient.png", "standby_cycle.png"]
 
 spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
 cases = importlib.util.module_from_spec(spec)
@@ -32,6 +32,12 @@ def run_folders(base):
     shutil.copy(CASES / "cells_extracted.spice", run / "cells.spice")
     folders.append(base / "chip_typ")
     return folders
+
+
+def no_standby():
+    lines = cases.chip_calibration().splitlines(keepends=True)
+    rows = [line.split() for line in lines[1:]]
+    return lines[0] + "".join(" " + " ".join(row[:7] + ["0.00000000e+00"] + row[8:]) + "\n" for row in rows)
 
 
 def plot(folders, output):
@@ -67,6 +73,8 @@ def test_plots_are_written(tmp_path):
     (lambda base: shutil.copy(CASES / "chip_garbled.dat", base / "chip_typ/spec/chip/typ/calibration.dat"),
      "garbled number"),
     (lambda base: (base / "chip_typ/spec/chip/typ/calibration.dat").write_text(""), "header must name"),
+    (lambda base: (base / "chip_typ/spec/chip/typ/calibration.dat").write_text(no_standby()),
+     "expected one standby cycle, found 0 rises"),
     (lambda base: shutil.copytree(base / "rf_typ/spec", base / "chip_typ/spec", dirs_exist_ok=True),
      "rf at typ is in more than one folder"),
     (lambda base: (base / "rf_typ/spec/rf/typ/cells.spice").write_text("* lna_stage1, extracted by Magic\n"),

@@ -25,7 +25,7 @@ BAND = (81e9, 86e9)
 S_RANGE = (60e9, 110e9)
 # the rf bench's ports: 50 ohm at RFIN, 100 ohm across the outputs, both noiseless
 PORT_Z0 = (50.0, 100.0)
-CHIP_COLUMNS = ["time", "code1", "code2", "v(en)", "v(ready)", "ic1", "ic2"]
+CHIP_COLUMNS = ["time", "code1", "code2", "v(en)", "v(ready)", "ic1", "ic2", "v(stby)", "idd", "iddh"]
 STAGE_TARGET_MA = 8.0
 
 COLOURS = {
@@ -102,7 +102,19 @@ def caption(source, bench, corner, runs):
 
 def read_chip(path):
     _, rows = read_wrdata(path, CHIP_COLUMNS, least=100)
-    return dict(zip(CHIP_COLUMNS, rows.T))
+    data = dict(zip(CHIP_COLUMNS, rows.T))
+    standby_edges(data, path)
+    return data
+
+
+def standby_edges(data, path):
+    """Times at which STBY rises and falls, the one standby cycle of the run."""
+    high = data["v(stby)"] > data["v(stby)"].max() / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise MeasurementError(f"{path}: expected one standby cycle, found {len(rises)} rises and {len(falls)} falls of STBY")
+    return data["time"][rises[0] + 1], data["time"][falls[0] + 1]
 
 
 # Figures
@@ -222,6 +234,38 @@ def chip_plot(data, note, output):
     finish(figure, output / "cal_transient.png", rect=(0, 0.03, 1, 1))
 
 
+def standby_plot(data, note, output):
+    start, end = standby_edges(data, "calibration.dat")
+    shown = (data["time"] >= start - 100e-9) & (data["time"] <= end + 200e-9)
+    time = (data["time"][shown] - start) * 1e9
+
+    figure, (levels, supplies, currents) = plt.subplots(3, 1, sharex=True, figsize=(5.2, 5.0), dpi=100,
+                                                        gridspec_kw={"height_ratios": [0.8, 1.1, 1.2]})
+    levels.set_title("One standby cycle after READY, typ", fontsize=10)
+    figure.text(0.5, 0.01, note, ha="center", va="bottom", fontsize=6.5, color="#444444")
+
+    levels.plot(time, data["v(stby)"][shown], color="#777777", linewidth=1.0, linestyle="--", label="STBY")
+    levels.plot(time, data["v(ready)"][shown], color="#000000", linewidth=1.1, label="READY")
+    levels.set_ylabel("V")
+
+    supplies.semilogy(time, np.maximum(data["idd"][shown], 1e-6) * 1e3, color="#2e8b57", linewidth=1.1, label="VDD")
+    supplies.semilogy(time, np.maximum(data["iddh"][shown], 1e-6) * 1e3, color="#8e44ad", linewidth=1.1,
+                      label="VDDH")
+    supplies.set_ylabel("Supply current (mA)")
+
+    currents.plot(time, data["ic1"][shown] * 1e3, color="#1f5fbf", linewidth=1.1, label="input stage")
+    currents.plot(time, data["ic2"][shown] * 1e3, color="#c0392b", linewidth=1.1, label="cascode stage")
+    currents.axhline(STAGE_TARGET_MA, color="#e00000", linestyle="--", linewidth=1.0, label="8 mA target")
+    currents.set_ylabel("Stage current (mA)")
+    currents.set_xlabel("Time from STBY rising (ns)")
+    currents.set_ylim(0, 1.5 * STAGE_TARGET_MA)
+
+    for axes, place in ((levels, "center right"), (supplies, "center right"), (currents, "center right")):
+        axes.grid(True, linewidth=0.4, color="#cccccc")
+        axes.legend(fontsize=6.5, loc=place, framealpha=0.9)
+    finish(figure, output / "standby_cycle.png", rect=(0, 0.03, 1, 1))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", type=Path, metavar="FOLDER",
@@ -241,6 +285,7 @@ def main(argv=None):
     args.out.mkdir(parents=True, exist_ok=True)
     rf_plots(curves, rf_note, limits, args.out)
     chip_plot(chip_data, chip_note, args.out)
+    standby_plot(chip_data, chip_note, args.out)
 
 
 if __name__ == "__main__":

@@ -319,22 +319,26 @@ def broken_wrdata(text):
 
 
 # Run-folder cases for the datasheet plots: a calibration record shaped like the chip bench's
-# (a 50 ns bit search from 0.5 us, READY at 1.6 us) and the head of an extracted cells.spice
+# (a 50 ns bit search from 0.5 us, READY at 1.6 us, standby from 1.8 to 2.1 us) and the head of an
+# extracted cells.spice
 
-CHIP_COLUMNS = ["time", "code1", "code2", "v(en)", "v(ready)", "ic1", "ic2"]
+CHIP_COLUMNS = ["time", "code1", "code2", "v(en)", "v(ready)", "ic1", "ic2", "v(stby)", "idd", "iddh"]
 
 
 def chip_calibration():
-    time = np.arange(0, 181) * 10e-9
+    time = np.arange(0, 251) * 10e-9
     enable = 1.2 * (time >= 500e-9)
     ready = 1.2 * (time >= 1600e-9)
+    standby = (time >= 1800e-9) & (time < 2100e-9)
     bits = np.clip(np.floor((time - 500e-9) / 50e-9), 0, 10)
     code1 = np.where(time < 500e-9, 16, 16 + np.minimum(bits, 1))
     code2 = np.where(time < 500e-9, 16, 16 - np.minimum(bits, 1))
-    ic1 = 7.8e-3 + 0.2e-3 * (code1 - 16) * (time >= 500e-9)
-    ic2 = 8.1e-3 - 0.1e-3 * (16 - code2)
+    ic1 = np.where(standby, 0.0, 7.8e-3 + 0.2e-3 * (code1 - 16) * (time >= 500e-9))
+    ic2 = np.where(standby, 0.0, 8.1e-3 - 0.1e-3 * (16 - code2))
+    idd = np.where(standby, 0.45e-3, ic1 + 0.6e-3)
+    iddh = np.where(standby, 0.06e-3, ic2 + 8.5e-3)
     lines = [" " + "".join(f"{name:<16}" for name in CHIP_COLUMNS)]
-    for row in zip(time, code1, code2, enable, ready, ic1, ic2):
+    for row in zip(time, code1, code2, enable, ready, ic1, ic2, 1.2 * standby, idd, iddh):
         lines.append(" " + " ".join(f"{value:.8e}" for value in row) + " ")
     return "\n".join(lines) + "\n"
 
