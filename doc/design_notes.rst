@@ -1135,8 +1135,8 @@ Cascode through standby
    schematic stages):
 
    1. The top of the divider switched off and VCAS pulled to VSS. On wake VCAS needs about 10 ns
-      to climb back through RTOP and the VCAS capacitors, and the common-base device saw 2.49 V
-      while the stage current was already up.
+      to climb back through RTOP and the VCAS capacitors, and the common-base device saw about
+      2.3 V at 3 mA and 1.8 V at 8 mA while it did.
    2. Both ends of the divider switched off and the bases held at 0.89 of VDDH by 1 Mohm of rhigh,
       their level while the stage runs. On entry the current dies over about 10 ns while VCAS
       stays put, and at 1 to 2 mA the common-emitter device saw 1.45 V.
