@@ -33,13 +33,18 @@ xinvb4 b4n b4 vdd vss sg13g2_inv_1
 xinvhalf halfn half vdd vss sg13g2_inv_1
 
 * DAC under test on its own turn-around; vshift raises OUT above the turn-around for the compliance sweep
-xdac1 vdd vss iref b0n b1n b2n b3n b4n halfn out1 idac5
+* Standby is off: STBY at VSS, STBYB at VDD, SHB at VDDH.
+xdac1 vdd vss iref b0n b1n b2n b3n b4n halfn out1 vss vdd idac5
 vshift out1 idac1 0
-xrep1 vddh vss idac1 vb1 rt1 bias_replica
+xrep1 vddh vss idac1 vb1 rt1 vss vddh bias_replica
+* the cascode base divider and its plates, as stage 2's replica carries them (CCOMP couples VCAS to VB)
+xcas vddh vss vcas vb1 vss vss cascode_bias
+xccas1 vcas vss cap_cmim w=25.77e-6 l=25.77e-6 m=1
+xccas2 vcas vss cap_cmim w=25.77e-6 l=25.77e-6 m=1
 
 * the other stage's DAC on the same PBIAS, at code 16 as during the first search
-xdac2 vdd vss iref vdd vdd vdd vdd vss vdd out2 idac5
-xrep2 vddh vss out2 vb2 rt2 bias_replica
+xdac2 vdd vss iref vdd vdd vdd vdd vss vdd out2 vss vdd idac5
+xrep2 vddh vss out2 vb2 rt2 vss vddh bias_replica
 
 .save v(rt1) i(vshift)
 .tran 0.1n 3.5u 0 0.5n

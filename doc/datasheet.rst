@@ -6,7 +6,9 @@ ground terminals, on IHP SG13G2. A single-ended 50 ohm input is matched by a shu
 lumped balun into a neutralized differential common-emitter pair. An interstage transformer couples
 that pair into a differential cascode, and an output transformer drives a 100 ohm differential load.
 At enable, a successive-approximation controller trims each stage's bias current through a 5-bit DAC
-and then holds the codes, so the gain and noise hold over process, supply and temperature.
+and then holds the codes, so the gain and noise hold over process, supply and temperature. A
+standby input turns both stages and their bias off in under a milliwatt and brings them back at
+the held codes without a new search.
 
 Block diagram
 -------------
@@ -16,7 +18,8 @@ Block diagram
    RFIN --Cin-- balun --Csec-- Lb --[ CE pair, cross-coupled cmim ]--xfmr--[ cascode pair ]--xfmr-- RFOUTP, RFOUTN
                                         | tail rppd                          | tail rppd   VCAS <- cascode_bias
                                      bias_replica 1 <- idac5 <-- iref_dist --> idac5 -> bias_replica 2
-                                        RT1, RT2, VREF -> cmp_mux -> strongarm -> fogwend_cal
+                                        RT1, RT2, VREF -> cmp_mux -> strongarm -> fogwend_cal -> READY, FAULT
+   STBY -> DAC bit gates, idac5 floor and dump, bias_replica holds, stby_shift -> cascode_bias switches
 
 Each stage's pair shares its base voltage with an HBT replica whose rppd tail carries a known share
 of the stage current. The comparator compares the replica's tail voltage with VREF, a copy of IREF in
@@ -33,13 +36,15 @@ listed below.
    * - lna_stage2
      - Cascode pair of sixteen npn13G2, neutralization, VCAS decoupling on its own pin (VCASC), tail and base rppd (drawn)
    * - bias_replica
-     - Four-instance HBT replica with its rppd tail, an rsil emitter resistor and a two-unit base feed that stand for the stage's metal and base feed, and an hv turn-around, one for each stage
+     - Four-instance HBT replica with its rppd tail, an rsil emitter resistor and a two-unit base feed that stand for the stage's metal and base feed, and an hv turn-around, one for each stage. In standby its mirror gates are held off
    * - idac5
-     - PMOS current DAC, a 48-unit floor, binary 1-2-4-8-16 units and a half unit
+     - PMOS current DAC, a 48-unit floor, binary 1-2-4-8-16 units and a half unit, every unit steered to a dump diode in standby
    * - iref_dist
      - IREF mirror, copies to both DACs and the VREF rppd
    * - cascode_bias
-     - Cascode base divider riding on the stage-2 replica
+     - Cascode base divider riding on the stage-2 replica, switched off in standby with the bases held by a high-value divider
+   * - stby_shift
+     - Level shifter from STBY to the VDDH switches of the replicas and the cascode divider
    * - cmp_mux, strongarm
      - 2:1 pass-gate mux and PMOS-input StrongARM with a NOR latch
    * - fogwend_cal
@@ -78,9 +83,15 @@ Pins and supplies
    * - EN
      - input
      - Starts calibration on its rising edge; low clears the controller asynchronously
+   * - STBY
+     - input
+     - Standby, active high and asynchronous. Turns both stages and their bias off, the codes held
    * - READY
      - output
      - High once both codes are frozen
+   * - FAULT
+     - output
+     - Rises with READY when either code ended at 0 or 31; cleared when EN falls
    * - CODE1[4:0], CODE2[4:0]
      - output
      - Trimmed codes, for test
@@ -126,13 +137,19 @@ Start-up
 
 IREF and both supplies must be settled 100 ns before EN rises. The controller synchronizes EN, then
 searches stage 1 and stage 2 from the most significant bit down, two clock cycles a bit so that the
-bias settles for 50 ns before each decision. It then switches on the half units, raises READY and
-freezes both codes until EN falls. READY rises 23 cycles after EN (the limit is 40). Dropping EN at
-any time clears the controller at once, and the next rising edge starts a full search from code 16.
+bias settles for 50 ns before each decision. Two clock cycles after the last decision it switches
+on the half units, raises READY and freezes both codes until EN falls. READY rises 24 cycles after
+EN (the limit is 40). Dropping EN at any time clears the controller at once, and the next rising
+edge starts a full search from code 16.
+
+FAULT rises with READY when either search ended at code 0 or code 31. The trim window then did not
+bracket the target, so that stage's current can be anywhere beyond the window's end. A system
+should treat FAULT as a failed calibration, check IREF and the supplies, and pulse EN.
 
 If IREF arrives after EN, both comparator inputs sit near 0 V during the search and the codes are set
-by offset. In the one such run (IREF 500 ns after EN, typ) stage 1 trimmed to code 0, 25.1 % low. The
-sequence above avoids this, and the listed run is kept in the pending list.
+by offset. In the one such run (IREF 500 ns after EN, typ) stage 1 trimmed to code 0, 25.1 % low, and
+FAULT rose with READY. The sequence above avoids this, and the listed run is kept in the pending
+list.
 
 Performance
 -----------

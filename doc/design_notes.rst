@@ -1145,14 +1145,20 @@ Cascode through standby
       only through RBOTTOM, and VCAS lagged VB2 by several ns.
    4. The capacitor (CCOMP, 1.5 pF) from VCAS to VB2, which the replica drives hard, and the
       holders at 0.62 of VDDH, where the divider sits with VB2 at 0. Entry then stays under
-      1.25 V, but VB2 rises by 0.6 V in 2 ns on wake, ahead of the stage's own bases, and the
+      1.25 V, but VB2 rises by 0.6 V in 2 ns on wake, faster than VCAS follows, and the
       common-emitter device sees 1.31 V at typ, 1.39 V at fast_cold and 1.43 V at fast_hot for
       about 2 ns at 1 to 3 mA (chip bench, signoff sim). A larger or smaller CCOMP, and CCOMP on the
       diode node, gave 1.32 to 1.38 V at typ.
 
    The fourth is kept. Its common-base row is met at every corner and the common-emitter row is
-   listed. What is left is the speed of VB2 on wake against the 3 ns that the divider needs to
-   follow it. In standby itself both devices sit between 1.10 and 1.44 V with no current.
+   listed. Part of what is left is the speed of VB2 on wake against the 3 ns that the divider needs
+   to follow it. The divider's law leaves no margin at this current even when the ramp is slow.
+   The stress bench's IREF sweep is that slow ramp, with EN low and the stage current going to 0
+   with IREF. At fast_hot it gives the common-emitter device 1.30 V at 1.0 mA, 1.26 V at 2.2 mA
+   and 1.34 V with no current (a copy of the stress deck that prints the sweep's points, on
+   schematic stages), and the no-current end is the listed row cascode_vce_iref. Timing alone can't bring a
+   wake through 1 mA under 1.3 V at the fast corners. In standby itself both devices sit between
+   1.10 and 1.44 V with no current.
 
 Wake read through the comparator's kick
    The chip bench first took the wake time from its own stage currents and gave 192 ns at

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Standby level shifter: STBY (VDD logic) to SH and SHB on VDDH} -400 -420 0 0 0.4 0.4 {}
-T {A cross-coupled pair, with a weak pull-up on N so that with VDD absent the outputs
-settle to the amplifier's on state. The 2 uA pull-up flows only in standby.} -400 -370 0 0 0.25 0.25 {}
+T {A cross-coupled pair, with a weak pull-up on N and a weak pull-down on M so that with VDD
+absent both sides settle to the amplifier's on state. The 2 uA loads flow only in standby.} -400 -370 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 1 {name=p1 lab=VDDH}
 C {iopin.sym} -400 -260 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=STBY}
@@ -63,3 +63,8 @@ C {lab_pin.sym} 420 50 0 1 {name=p26 lab=SHB}
 C {lab_pin.sym} 380 80 0 0 {name=p27 lab=SH}
 C {lab_pin.sym} 420 80 0 1 {name=p28 lab=VSS}
 C {lab_pin.sym} 420 110 0 1 {name=p29 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -800 80 0 0 {name=MNLOAD w=0.5e-6 l=10e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -780 50 0 1 {name=p43 lab=M}
+C {lab_pin.sym} -820 80 0 0 {name=p44 lab=VDDH}
+C {lab_pin.sym} -780 80 0 1 {name=p45 lab=VSS}
+C {lab_pin.sym} -780 110 0 1 {name=p46 lab=VSS}

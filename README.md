@@ -5,14 +5,30 @@ satellite-uplink ground terminals. A single-ended 50 ohm input passes a shunt-C 
 balun into a neutralized differential common-emitter pair. An interstage transformer couples it into
 a differential cascode, and an output transformer drives 100 ohm differential. Each stage is biased
 by an HBT replica fed from a 5-bit current DAC, and a StrongARM comparator with a successive
-approximation controller (SystemVerilog) trims both DACs after enable.
+approximation controller (SystemVerilog) trims both DACs after enable. A standby input turns the
+amplifier and its bias off and brings them back at the held codes, and a fault flag marks a trim
+that ended at either end of its range.
 
 ```
 RFIN -Cin- balun -Csec- -Lb- [CE pair, cross-coupled cmim] -xfmr- [cascode, cross-coupled cmim] -xfmr- RFOUTP/N
                           |  tail rppd                        |  tail rppd   VCAS <- cascode_bias
                       bias_replica 1 <- idac5 <- iref_dist -> idac5 -> bias_replica 2
-                          RT1, RT2, VREF -> cmp_mux -> strongarm -> fogwend_cal (d_cosim)
+                          RT1, RT2, VREF -> cmp_mux -> strongarm -> fogwend_cal (d_cosim) -> READY, FAULT
+STBY -> DAC bit gates, idac5 dump, bias_replica holds, stby_shift -> cascode_bias switches
 ```
+
+| Pin | Direction | Function |
+| --- | --- | --- |
+| RFIN | input | RF input, 50 ohm single-ended, 81 to 86 GHz |
+| RFOUTP, RFOUTN | output | RF output into 100 ohm differential |
+| VDD, VDDH, VSS | supply | 1.14 to 1.26 V, 2.375 to 2.625 V, ground |
+| IREF | input | 100 uA reference current, drawn out of the pin |
+| CLK | input | 20 MHz calibration clock |
+| EN | input | rising edge starts the trim, low clears the controller |
+| STBY | input | standby, active high and asynchronous, codes held |
+| READY | output | both codes trimmed and frozen |
+| FAULT | output | with READY, either code ended at 0 or 31 |
+| CODE1[4:0], CODE2[4:0] | output | trimmed codes, for test |
 
 ## Results
 
