@@ -160,7 +160,8 @@ same benches (``make datasheet-plots``). The two RF stages are simulated as thei
 (capacitance only), and every other block as its schematic with estimated wire loads. The rf bench
 trims both stages by the same bit search as the logic, then takes S-parameters (port 1 at 50 ohm,
 port 2 at 100 ohm differential) and .noise. The chip bench is the whole macro in one transient with
-the calibration logic in d_cosim: power-up, enable, the search and an 83.5 GHz tone.
+the calibration logic in d_cosim: power-up, enable, the search, one standby cycle after READY and
+an 83.5 GHz tone 200 ns after the wake, so its gain and bias rows are taken after a wake.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +176,7 @@ the calibration logic in d_cosim: power-up, enable, the search and an 83.5 GHz t
      - 17.1 dB (slow_hot)
      - at least 14 dB
      - rf, extracted stages
-   * - Gain in the whole-circuit transient at 83.5 GHz
+   * - Gain in the whole-circuit transient at 83.5 GHz, after a standby cycle
      - 24.3 dB
      - 16.9 dB (slow_hot)
      - at least 14 dB
@@ -206,15 +207,20 @@ the calibration logic in d_cosim: power-up, enable, the search and an 83.5 GHz t
      - at most 62 mW (typ)
      - chip, extracted stages
    * - READY after EN
-     - 23 cycles
-     - 23 cycles
+     - 24 cycles
+     - 24 cycles
      - at most 40
      - chip, extracted stages
+   * - Supply power in standby
+     - 0.74 mW
+     - 0.90 mW (fast_hot)
+     - at most 1 mW (typ)
+     - chip, extracted stages
    * - IIP3 at 83.5 GHz
-     - -11.6 dBm
+     - -11.7 dBm
      - -18.1 dBm (fast_cold)
      - stretch, at least -15 dBm
-     - model (two-tone transient at typ: -11.8 dBm, P1dB -21.2 dBm)
+     - model (two-tone transient at typ: -11.8 dBm, P1dB -21.5 dBm)
 
 .. image:: img/rf_s21.png
 .. image:: img/rf_s11.png
@@ -239,10 +245,10 @@ Bias calibration
 .. image:: img/cal_transient.png
 
 At typ the search sets code1 to 16 and code2 to 14, and each stage settles within 0.3 % of 8 mA.
-Over the five corners the trimmed error is at most 1.37 % for the input stage and 0.80 % for the
-cascode stage (both slow_hot), against 6 %, and in 16 mismatch samples at typ at most 2.51 % and
-2.69 %. Before the trim (code 16 with the half unit) the error reaches 2.3 % and 5.0 % at the
-corners and 6.7 % in the mismatch run. The trim window spans about -27 % to +23 % (input stage) and
+Over the five corners the trimmed error is at most 1.21 % for the input stage and 0.70 % for the
+cascode stage (both slow_hot), against 6 %, and in 16 mismatch samples at typ at most 1.10 % and
+2.37 %. These are taken after a standby cycle. Before the trim (code 16 with the half unit) the
+error reaches 2.3 % and 5.0 % at the corners and 7.2 % in the mismatch run. The trim window spans about -27 % to +23 % (input stage) and
 -25 % to +28 % (cascode stage) of the stage current from code 0 to 31. The DAC output settles with
 a time constant of at most 5.5 ns, well inside the 50 ns that each bit is given, and its PMOS
 sources keep at least 80 mV of headroom at code 31. The replica's emitters see an rsil resistor
@@ -257,7 +263,84 @@ the kit's 10 % sigma emitter area, and this spread is printed beside the bias ro
 The cascode base follows the stage-2 replica through a diode and a divider, so neither cascode
 device sees more than 1.26 V while the stage conducts, at VDDH 2.625 V and over the whole search.
 With no stage current (IREF absent, or VDDH up before VDD) the two devices share VDDH, so one of
-them sees at least 1.3125 V at 2.625 V. These two rows stay unmet and are listed below.
+them sees at least 1.3125 V at 2.625 V (1.34 V at slow_hot in the stress bench). These two rows
+stay unmet and are listed below.
+
+Standby and trim fault
+----------------------
+
+.. image:: img/standby_cycle.png
+
+STBY is asynchronous and active high. While it is high the DAC bits are gated off and every DAC
+unit runs into its dump diode, the replica mirrors are held off at both gates, and the cascode
+divider is switched open with its bases held at 0.62 of VDDH through 1 Mohm. Both stages and both
+replicas then carry no current, and the controller keeps its codes. IREF keeps flowing, and so do
+the reference copy, the DACs' dump current and the replica mirrors' cascode bias. STBY while READY
+is high leaves READY, FAULT and the codes as they are. STBY during the search abandons it, and the
+search starts again from code 16 three clock edges after STBY has fallen, so a short STBY pulse
+costs a full search. EN low still clears everything.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - Other corners
+     - Limit
+     - From
+   * - Supply power in standby, VDD and VDDH
+     - 0.74 mW
+     - 0.64 to 0.90 mW
+     - at most 1 mW (typ)
+     - chip
+   * - Wake: STBY falling to both stage currents within 1 %
+     - 52 ns
+     - 39 to 73 ns
+     - at most 100 ns
+     - standby bench, code 16
+   * - Gain 100 ns after the wake against before standby
+     - 0.01 dB
+     - at most 0.03 dB
+     - at most 0.5 dB
+     - standby bench, code 16
+   * - Code bits changed by a standby cycle
+     - 0
+     - 0, and 0 in 16 mismatch samples
+     - 0
+     - chip
+   * - S21 in standby at 83.5 GHz
+     - -64.2 dB
+     - -63.6 to -67.6 dB
+     - printed
+     - standby bench, code 16
+   * - FAULT after a normal trim
+     - low
+     - low, and low in 16 mismatch samples
+     - low
+     - chip
+
+The figures come from the CI run on a clean clone of commit b34feb1, with the drawn stages
+extracted. The standby bench runs the amplifier alone at code 16 with the half units, with no
+clock, and takes a tone before standby, in standby and 100 ns after the wake. The wake is read
+there because the comparator keeps its clock in the chip bench, and its kick puts about 0.3 % of
+ripple on the stage currents at every edge. The stage currents come back with about 5 %
+overshoot at 25 ns and then settle, more slowly at the slow corners.
+
+On entry the stage current dies in about 10 ns and on wake it returns in about 3 ns, while the
+cascode bases follow VB2 through CCOMP. Through these edges the common-base device stays at or
+below 1.26 V. The common-emitter device reaches 1.31 V at typ and up to 1.43 V at fast_hot for
+about 2 ns while stage 2 carries 1 to 3 mA (listed below). In standby itself, with no current,
+the two devices sit at 1.13 to 1.37 V and 1.10 to 1.44 V.
+
+FAULT stays low at every corner and in every mismatch sample of the chip bench. In the runs with
+IREF absent (typ and fast_hot) both searches end at code 0 and FAULT rises with READY, and with
+IREF 500 ns late stage 1 ends at code 0 and FAULT rises as well (make crossings,
+runs/crossings.txt).
+
+With both codes frozen at the typical corner's 16 and 14, the stage currents move by -0.06 % and
++0.11 % (input stage) and -0.35 % and +0.47 % (cascode stage) from 27 C to -20 C and to 85 C, at
+the typical process (make crossings). A trim at one temperature therefore holds over the range,
+and EN need only be pulsed again after a supply interruption or a fault.
 
 Model
 -----
@@ -333,8 +416,8 @@ at 83.5 GHz, at the trimmed codes and at codes 8 and 24.
 
 The model agrees with the transistors within 0.03 dB at every corner, against the 1 dB that the
 specification allows, and within 0.03 dB at codes 8 and 24 at typ. Its codes equal the transistor
-search's, and its noise figure equals the rf bench's within 0.01 dB. Its IIP3 is within 0.21 dB of
-the two-tone transient at typ (-11.8 dBm on transistors, P1dB -21.2 dBm), and misses the -15 dBm
+search's, and its noise figure equals the rf bench's within 0.01 dB. Its IIP3 is within 0.17 dB of
+the two-tone transient at typ (-11.8 dBm on transistors, P1dB -21.5 dBm), and misses the -15 dBm
 stretch row only at fast_cold, where the gain is highest. At the other corners (``make twotone``,
 runs/twotone.md) it holds 0.4 to 0.7 dB at the fast corners but reads 2.7 dB low at slow_hot and
 1.1 dB high at slow_cold, which is listed. Every trim error bound is within 6 %. The comparator's
@@ -349,8 +432,9 @@ samples of the transistor trim (runs/records.md). The transistors give a sigma o
 Calibration logic
 -----------------
 
-The controller (rtl/fogwend_cal.sv) is synthesized to 21 flip-flops, since half and READY are one
-register. The logic bench runs its RTL in Icarus:
+The controller (rtl/fogwend_cal.sv) is synthesized to 26 flip-flops, since half and READY are one
+register. STBY sets a capture flop at once, which a clock edge with STBY low clears, and two more
+flops synchronise it. The logic bench runs its RTL in Icarus:
 
 - A self-checking testbench puts the controller in a model of the bias cells and comparator. Each
   replica follows its code one clock late, and the comparator has a seeded random offset of 3 mV
@@ -358,12 +442,20 @@ register. The logic bench runs its RTL in Icarus:
   expected outputs after every clock edge. The 597 searches cover every code, thresholds beyond both
   ends, 400 random thresholds and offsets, and EN dropped after each of edges 0 to 26 at six phases
   of the cycle, each drop followed by a complete search.
+- For STBY the comparator model reports "not above" while STBY is high and for 100 ns after it
+  falls, as a replica that is off would. An ideal controller, written from the schedule and fed
+  the comparator level that the design samples, gives the expected outputs at every edge, and each
+  search must still end at the ideal codes. The 550 STBY pulses rise and fall after every edge of
+  the search at six phases, last from less than a period (seen by no edge) to several periods, and
+  come after READY, with EN low, with EN rising while STBY is high and several to a search.
+- FAULT is checked at every edge after READY, with codes at and one step inside each rail,
+  thresholds far beyond both ends, and a comparator stuck high or low on either stage or both.
 - A reset test takes EN from unknown to low and counts unknown outputs from then on, with the
-  comparator unknown or floating while EN is low.
+  comparator unknown or floating while EN is low and STBY unknown or floating from power-up.
 
-Both count zero. The controller also goes through the kit's stock OpenROAD flow (flow bench, ``make
-flow``): 121 placed cells, routed with no violation, and timed after routing at the slow and the
-fast library, each loaded alone, with a 5 % derate early and late.
+Both count zero (192608 checks in the bench). The controller also goes through the kit's stock
+OpenROAD flow (flow bench, ``make flow``): 124 placed instances, routed with no violation, and timed
+after routing at the slow and the fast library, each loaded alone, with a 5 % derate early and late.
 
 .. list-table::
    :header-rows: 1
@@ -372,13 +464,13 @@ fast library, each loaded alone, with a 5 % derate early and late.
      - slow library
      - fast library
    * - Setup
-     - 4.01 ns
-     - 4.59 ns
+     - 3.79 ns
+     - 4.49 ns
    * - Hold
-     - 0.36 ns
+     - 0.38 ns
      - 0.10 ns
 
-The setup figure is the 5 ns bound set on the spread of the enable's clear. Register and output
+The setup figure is the 5 ns bound set on the spread of the enable's clear and of STBY's set. Register and output
 paths have more than 8 ns.
 
 Every row at every corner
@@ -414,7 +506,10 @@ row or check into a failing one.
      - the DAC's MSB bank drawn with 24 units instead of 16
      - the model's trim error row, model_bias_stage1
    * - cal_last_not_cleared
-     - one flag of the controller left out of the EN clear
+     - the flag of the last decision left out of the EN clear and the restart
+     - the logic bench
+   * - cal_fault_code1_only
+     - FAULT taken from code1 alone
      - the logic bench
 
 What was not simulated

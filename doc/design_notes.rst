@@ -1025,7 +1025,7 @@ Crossings after the honest passives
    after the honest passives" mend. The file runs/crossings.txt is the run after both mends, where
    every short bench meets its rows at the four crossings except the listed no-current VCE bound.
    The IREF-absent chip runs at typ and fast_hot now reach the end of the tone window, where they
-   had stopped with "timestep too small" at 1.80 us. We did not trace which change cleared it. With
+   had stopped with "timestep too small" at 1.80 us (see "IREF-absent run traced" below). With
    no reference both searches end at code 0, the stages carry almost nothing and the cascode devices
    see up to 1.334 V, the no-current bound of the listed VCE rows. IREF 500 ns late still trims
    stage 1 to code 0, now 25.1 % low at typ.
@@ -1168,3 +1168,15 @@ Wake read through the comparator's kick
    currents at every clock edge, with narrow spikes past 1 % at the fast corners. The wake row now
    comes from the standby bench, where the amplifier runs at fixed codes with no clock. The ripple
    itself is in the bias rows of the chip bench, which average over 100 ns.
+
+IREF-absent run traced
+   The IREF-absent chip run had stopped at the tone's first corner, 1.80 us, with "timestep too
+   small" on the VDDH source's branch. We ran the crossing's deck (iref_absent_typ) on each
+   commit's own build and extraction: it stops on every commit up to 3885a8d and completes from
+   cbda513 on. At typ that commit changed one thing, the windings' series resistance. The two
+   halves of each winding are coupled, which added reactance but no loss, so every winding had
+   carried two thirds of the resistance its stated Q asks. With IREF absent neither stage conducts,
+   and only that resistance damps the output transformer's primary between the VDDH source and the
+   collectors, so the tone's first corner left a loop that the step control could not resolve. At
+   the stated Q the run completes, and it still does with standby added (make crossings, where
+   FAULT now rises with READY in both IREF-absent runs and in the IREF-late run).

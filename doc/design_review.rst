@@ -180,3 +180,44 @@ covers it and where it stands now.
        systematic parts of -0.93 % to +1.44 %. Chip bench: 0.10 % and 0.23 % at typ, at most
        1.37 % and 0.80 % over the corners (slow_hot), 2.51 % and 2.69 % in 16 mismatch samples
        (CI run on a clean clone of commit 0c8ebdb, extracted stages).
+   * - R15
+     - Standby first cut every DAC unit off. On wake the drains of all 80 units fell by 0.5 V at
+       once and pulled PBIAS down by 37 mV, and the stage currents overshot by a third for more
+       than 60 ns.
+     - In standby every unit runs into the dump diode (MDUMPFIX for the floor), so the drains keep
+       their voltage, for about 0.3 mW.
+     - row wake_time (standby bench, every corner).
+     - Overshoot 5 %, wake 52 ns at typ and at most 73 ns (slow_hot), CI run on a clean clone of
+       b34feb1.
+   * - R16
+     - A STBY edge in the clock period before the last decision let a decision taken on a dead
+       bias reach READY, since a two-flop synchroniser sees STBY two edges late. A pulse between
+       two edges was not seen at all.
+     - STBY is captured by a flop that it sets at once, then synchronised. READY waits a second
+       clock after the last decision, so any STBY that reached the bias before that decision
+       restarts the search first (READY at 24 cycles).
+     - logic bench: STBY rising and falling after every edge at six phases, pulses shorter than a
+       period, an ideal controller fed the DUT's comparator and the SAR reference at the end.
+     - 0 failures in 192608 checks; two slips that leave the outputs unchanged go uncaught
+       (stby_sync left out of EN's clear, and the capture written as a clocked assignment).
+   * - R17
+     - The cascode divider draws 0.3 mA once VB2 is at 0, and opening it leaves the cascode bases
+       to the entry and the wake.
+     - Both ends switched, bases held at 0.62 of VDDH by rhigh, CCOMP from VCAS to VB2.
+     - rows cascode_vce_cb_standby_cycle and cascode_vce_ce_standby_cycle (chip bench).
+     - Common-base met (at most 1.25 V). Common-emitter 1.31 V at typ to 1.43 V at fast_hot for
+       about 2 ns at 1 to 3 mA, listed after four attempts (CI run of b34feb1); at 1 mA the
+       divider's law alone gives 1.30 V at fast_hot.
+   * - R18
+     - The level shifter must come up in the amplifier's on state with VDD absent, where both of
+       its inputs are low.
+     - A weak pull-up on N and a weak pull-down on M, 2 uA each, which flow only in standby.
+     - row cascode_vce_vdd_off (stress bench), make crossings.
+     - The VDD-off point converges at every crossing (make crossings). The stress bench reads 1.32
+       to 1.34 V with VDD off, the listed no-current bound (CI run on a clean clone of b34feb1).
+   * - R19
+     - The comparator keeps its clock after READY, and its kick on PBIAS puts about 0.3 % of
+       ripple on both stage currents, past 1 % in narrow spikes at the fast corners.
+     - The wake is read on the amplifier alone with no clock; the bias rows average over 100 ns.
+     - row wake_time; bias rows of the chip bench.
+     - Not changed. Gating the comparator's clock after READY is left open.

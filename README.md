@@ -34,7 +34,7 @@ STBY -> DAC bit gates, idac5 dump, bias_replica holds, stby_shift -> cascode_bia
 
 The datasheet (doc/datasheet.rst) gives the pins, supplies, start-up sequence and every row of the
 specification at every corner, with the run that made each figure. In short, from the CI run on a
-clean clone of commit 0c8ebdb (`signoff run signoff/fogwend.toml`):
+clean clone of commit b34feb1 (`signoff run signoff/fogwend.toml`):
 
 | Figure | typ | Worst corner | Limit |
 | --- | --- | --- | --- |
@@ -42,18 +42,21 @@ clean clone of commit 0c8ebdb (`signoff run signoff/fogwend.toml`):
 | Noise figure, 81 to 86 GHz | 4.75 dB | 6.55 dB (slow_hot) | at most 7.5 dB |
 | S11, 81 to 86 GHz | -13.9 dB | -11.5 dB (fast_hot) | at most -8 dB |
 | Supply power after READY | 53.1 mW | | at most 62 mW |
-| Stage current error after trim (chip bench) | 0.10 %, 0.23 % | 1.37 % (stage 1, slow_hot); 2.69 % in 16 mismatch samples | at most 6 % |
+| Stage current error after trim and a standby cycle (chip bench) | 0.02 %, 0.20 % | 1.21 % (stage 1, slow_hot); 2.37 % in 16 mismatch samples | at most 6 % |
+| Standby power, wake to 1 % | 0.74 mW, 52 ns | 0.90 mW (fast_hot), 73 ns (slow_hot) | at most 1 mW (typ), 100 ns |
 | Trim error bound from the model | 4.2 %, 4.4 % | 5.7 % (stage 2, fast_hot) | at most 6 % |
 | Model gain against the transistors at 83.5 GHz | 0.02 dB | 0.03 dB (slow_hot) | at most 1 dB |
-| Model IIP3 against the two-tone transient | 0.21 dB | | at most 1 dB (typ) |
+| Model IIP3 against the two-tone transient | 0.17 dB | | at most 1 dB (typ) |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | | 0 |
 | Stock flow: route violations, worst slack (5 % derate) | 0, 0.10 ns (hold, fast library) | | 0, at least 0 |
 
 The gain and noise figure moved from the first release because the windings had been simulated at
 1.5 times their stated Q, without a temperature coefficient, and without the stage buses; the
 design notes and the design review (R10 to R14) give the steps. Unmet and listed: the stage-2 VCE
-with no stage current (1.32 V against 1.3 V, a bound of the supply split), the IIP3 and 6 dB
-noise-figure stretch rows, the model's IIP3 at the slow corners outside CI, and the IREF-late run.
+with no stage current (1.34 V against 1.3 V, a bound of the supply split), the common-emitter VCE
+for about 2 ns of each wake from standby (up to 1.43 V at 1 to 3 mA), the IIP3 and 6 dB
+noise-figure stretch rows, the model's IIP3 at the slow corners outside CI, and the IREF-late run,
+which FAULT now flags.
 
 The two RF stages (lna_stage1, lna_stage2) are drawn in Magic and simulated as their C-only
 extraction. The bias cells, DACs, comparator and coils are schematic, and the coils are lumped
@@ -72,7 +75,8 @@ The design is judged by `signoff`, the sign-off command installed on the design 
 project needs but does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
-Build everything and run the whole-circuit calibration at typical (power-up, trim, an 83.5 GHz tone),
+Build everything and run the whole-circuit calibration at typical (power-up, trim, a standby cycle,
+an 83.5 GHz tone),
 printing its figures:
 
     make all && signoff sim signoff/fogwend.toml chip --corner typ --samples 0
@@ -94,7 +98,7 @@ Longer runs are make targets whose results are committed:
 | --- | --- | --- |
 | `make records` | model records at the five corners: gain, NF and IIP3 against code and frequency, trim error over 200 mismatch samples, and at typ the trim bench over 64 mismatch samples beside the model | runs/records.md |
 | `make twotone` | the two-tone transient of the whole chain at the five corners against the model's IIP3 | runs/twotone.md |
-| `make crossings` | the short benches at four crossings of the ranges, the supply-order, IREF-absent and IREF-late runs (about 30 minutes on 4 threads) | runs/crossings.txt |
+| `make crossings` | the short benches at four crossings of the ranges, the supply-order, IREF-absent and IREF-late runs, and the stage currents at frozen codes from -20 to 85 C (about 30 minutes on 3 threads) | runs/crossings.txt |
 | `make datasheet-plots` | one rf run per corner and the chip run at typ, then the datasheet's plots | doc/img |
 | `make layout-pictures` | pictures of the drawn cells | doc/img |
 | `make flow` | the calibration controller through the stock OpenROAD flow, as the flow bench runs it | build/flow |
