@@ -420,23 +420,7 @@ module cal_tb;
       $display("%s: code1=%0d code2=%0d fault=%b ready_cycles=%0d", label, code1, code2, fault,
                ready_at);
 
-    // Frozen while EN stays high, whatever the comparator says
-    scramble = 1'b1;
-    repeat (2 + pick(8)) begin
-      @(posedge clk);
-      #0.5;
-      check(code1 === want1[4:0] && code2 === want2[4:0] && sel === 1'b1 && half === 1'b1 &&
-            ready === 1'b1 && fault === want_fault,
-            $sformatf("%s: after ready %s, want code1=%0d code2=%0d fault=%b, sel, half and ready high",
-                      label, outputs(), want1, want2, want_fault));
-    end
-
-    // EN falls at a random phase, and the outputs clear without a clock edge
-    #(47.0 * urand());
-    en = 1'b0;
-    #0.2;
-    check_idle({label, ", EN fell after ready"});
-    scramble = 1'b0;
+    frozen_then_drop(label, 2 + pick(8));
   endtask
 
   // A search cut off by EN falling drop_ns after rising edge d (d = 0: 1 ns after EN rose)

@@ -122,52 +122,26 @@ def figures(result):
     return value(result.stdout, "failures"), value(result.stdout, "reset_unknowns")
 
 
-def test_wrong_comparator_sense_counts_failures(tmp_path):
+# Each slip: the text replaced, its replacement, and whether the reset test sees unknowns too
+SLIPS = {
+    "wrong comparator sense": ("(cmp ? trial & ~mask : trial)", "(cmp ? trial : trial & ~mask)", False),
+    "code left out of the clear": ("      code1     <= MIDSCALE;\n", "", True),
+    "standby ignored": ("if (!run || stby_sync) begin", "if (!run) begin", False),
+    "standby pulse between edges missed": ("always_ff @(posedge clk or posedge stby)", "always_ff @(posedge clk)",
+                                           False),
+    "fault from code2 missed": ("fault <= at_rail(code1) || at_rail(code2);", "fault <= at_rail(code1);", False),
+    "fault left out of the clear": ("      fault     <= 1'b0;\n", "", True),
+}
+
+
+@pytest.mark.parametrize("slip", SLIPS)
+def test_slip_counts_failures(tmp_path, slip):
     require("iverilog")
-    rtl = slipped(tmp_path, "(cmp ? trial & ~mask : trial)", "(cmp ? trial : trial & ~mask)")
+    old, new, unknown = SLIPS[slip]
+    rtl = slipped(tmp_path, old, new)
     failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
     assert failures > 0
-    assert unknowns == 0
-
-
-def test_code_left_out_of_the_clear_counts_unknowns(tmp_path):
-    require("iverilog")
-    rtl = slipped(tmp_path, "      code1     <= MIDSCALE;\n", "")
-    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
-    assert failures > 0
-    assert unknowns > 0
-
-
-def test_standby_ignored_counts_failures(tmp_path):
-    require("iverilog")
-    rtl = slipped(tmp_path, "if (!run || stby_sync) begin", "if (!run) begin")
-    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
-    assert failures > 0
-    assert unknowns == 0
-
-
-def test_standby_pulse_between_edges_missed_counts_failures(tmp_path):
-    require("iverilog")
-    rtl = slipped(tmp_path, "always_ff @(posedge clk or posedge stby)", "always_ff @(posedge clk)")
-    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
-    assert failures > 0
-    assert unknowns == 0
-
-
-def test_fault_from_code2_missed_counts_failures(tmp_path):
-    require("iverilog")
-    rtl = slipped(tmp_path, "fault <= at_rail(code1) || at_rail(code2);", "fault <= at_rail(code1);")
-    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
-    assert failures > 0
-    assert unknowns == 0
-
-
-def test_fault_left_out_of_the_clear_counts_unknowns(tmp_path):
-    require("iverilog")
-    rtl = slipped(tmp_path, "      fault     <= 1'b0;\n", "")
-    failures, unknowns = figures(logic_bench("--rtl", rtl, "--count", 50, "--workdir", tmp_path))
-    assert failures > 0
-    assert unknowns > 0
+    assert (unknowns > 0) == unknown
 
 
 @pytest.mark.parametrize("arguments, message", [

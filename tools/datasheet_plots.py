@@ -203,6 +203,15 @@ def rf_plots(curves, note, limits, output):
                    ylim=(0, limits["nf"] + 1.5), band=False)
 
 
+def stage_currents(axes, time, input_stage, cascode_stage, xlabel):
+    axes.plot(time, input_stage * 1e3, color="#1f5fbf", linewidth=1.1, label="input stage")
+    axes.plot(time, cascode_stage * 1e3, color="#c0392b", linewidth=1.1, label="cascode stage")
+    axes.axhline(STAGE_TARGET_MA, color="#e00000", linestyle="--", linewidth=1.0, label="8 mA target")
+    axes.set_ylabel("Stage current (mA)")
+    axes.set_xlabel(xlabel)
+    axes.set_ylim(0, 1.5 * STAGE_TARGET_MA)
+
+
 def chip_plot(data, note, output):
     time = data["time"] * 1e6
 
@@ -221,12 +230,7 @@ def chip_plot(data, note, output):
     levels.plot(time, data["v(ready)"], color="#000000", linewidth=1.1, label="READY")
     levels.set_ylabel("V")
 
-    currents.plot(time, data["ic1"] * 1e3, color="#1f5fbf", linewidth=1.1, label="input stage")
-    currents.plot(time, data["ic2"] * 1e3, color="#c0392b", linewidth=1.1, label="cascode stage")
-    currents.axhline(STAGE_TARGET_MA, color="#e00000", linestyle="--", linewidth=1.0, label="8 mA target")
-    currents.set_ylabel("Stage current (mA)")
-    currents.set_xlabel("Time (us)")
-    currents.set_ylim(0, 1.5 * STAGE_TARGET_MA)
+    stage_currents(currents, time, data["ic1"], data["ic2"], "Time (us)")
 
     for axes, place in ((codes, "upper left"), (levels, "center left"), (currents, "lower right")):
         axes.grid(True, linewidth=0.4, color="#cccccc")
@@ -253,12 +257,7 @@ def standby_plot(data, note, output):
                       label="VDDH")
     supplies.set_ylabel("Supply current (mA)")
 
-    currents.plot(time, data["ic1"][shown] * 1e3, color="#1f5fbf", linewidth=1.1, label="input stage")
-    currents.plot(time, data["ic2"][shown] * 1e3, color="#c0392b", linewidth=1.1, label="cascode stage")
-    currents.axhline(STAGE_TARGET_MA, color="#e00000", linestyle="--", linewidth=1.0, label="8 mA target")
-    currents.set_ylabel("Stage current (mA)")
-    currents.set_xlabel("Time from STBY rising (ns)")
-    currents.set_ylim(0, 1.5 * STAGE_TARGET_MA)
+    stage_currents(currents, time, data["ic1"][shown], data["ic2"][shown], "Time from STBY rising (ns)")
 
     for axes, place in ((levels, "center right"), (supplies, "center right"), (currents, "center right")):
         axes.grid(True, linewidth=0.4, color="#cccccc")
