@@ -87,10 +87,10 @@ Run the tests (the measurement scripts, the model and the calibration logic):
 
 CI runs `.ci/run` from a clone in a lowercase path (ngspice lowercases the path of the logic's
 Icarus image), which builds everything, runs `make test` and then `signoff run` on
-signoff/fogwend.toml and signoff/fogwend_core.toml. On a clean clone with 8 cores the last whole run
-took 2002 s (commit 0c8ebdb, while crossing and two-tone runs shared the machine), most of it the
-chip and model benches at five corners and the chip bench in 16
-mismatch samples at typ.
+signoff/fogwend.toml and signoff/fogwend_core.toml. On a clean clone with 8 cores and nothing else
+running, the last whole run took 1824 s (commit 676de82), 24 s over the 30-minute aim. Most of it is
+the chip bench at five corners and in 16 mismatch samples at typ (about 4 minutes each, the standby
+cycle included), the model bench, and the planted DAC fault, which runs the model bench again.
 
 Longer runs are make targets whose results are committed:
 
