@@ -70,4 +70,4 @@ C {lab_pin.sym} -780 80 0 1 {name=p45 lab=VSS}
 C {lab_pin.sym} -780 110 0 1 {name=p46 lab=VSS}
 T {0.5u/2u: a quarter of MNN's strength at VDD 1.14 V and below, so the NMOS always wins} -640 -110 0 0 0.2 0.2 {}
 T {0.5u/10u, the same 2 uA as MPLOAD, holds M low with VDD absent} -840 130 0 0 0.2 0.2 {}
-T {2u/1u inverters: SH drives MPTOP and MPBOTTOM, 200 um of hv gate, in about 2 ns} 100 -160 0 0 0.2 0.2 {}
+T {2u/1u inverters: SH drives the 200 um of MPTOP and MPBOTTOM gate} 100 -160 0 0 0.2 0.2 {}
