@@ -211,7 +211,7 @@ covers it and where it stands now.
    * - R18
      - The level shifter must come up in the amplifier's on state with VDD absent, where both of
        its inputs are low.
-     - A weak pull-up on N and a weak pull-down on M, 2 uA each, which flow only in standby.
+     - A weak pull-up on N (2 uA) and a weak pull-down on M (8 uA), which flow only in standby.
      - row cascode_vce_vdd_off (stress bench), make crossings.
      - The VDD-off point converges at every crossing (make crossings). The stress bench reads 1.32
        to 1.34 V with VDD off, the listed no-current bound (CI run on a clean clone of b34feb1).

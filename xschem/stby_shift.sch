@@ -6,7 +6,7 @@ S {}
 E {}
 T {Standby level shifter: STBY (VDD logic) to SH and SHB on VDDH} -400 -420 0 0 0.4 0.4 {}
 T {A cross-coupled pair, with a weak pull-up on N and a weak pull-down on M so that with VDD
-absent both sides settle to the amplifier's on state. The 2 uA loads flow only in standby.} -400 -370 0 0 0.25 0.25 {}
+absent both sides settle to the amplifier's on state. The loads (2 and 8 uA) flow only in standby.} -400 -370 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 1 {name=p1 lab=VDDH}
 C {iopin.sym} -400 -260 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -400 -200 0 0 {name=p3 lab=STBY}
@@ -68,6 +68,6 @@ C {lab_pin.sym} -780 50 0 1 {name=p43 lab=M}
 C {lab_pin.sym} -820 80 0 0 {name=p44 lab=VDDH}
 C {lab_pin.sym} -780 80 0 1 {name=p45 lab=VSS}
 C {lab_pin.sym} -780 110 0 1 {name=p46 lab=VSS}
-T {0.5u/2u: a quarter of MNN's strength at VDD 1.14 V and below, so the NMOS always wins} -640 -110 0 0 0.2 0.2 {}
-T {0.5u/10u, the same 2 uA as MPLOAD, holds M low with VDD absent} -840 130 0 0 0.2 0.2 {}
+T {0.5u/2u: 12 uA against MNN's 140 uA at VDD 1.14 V, so the NMOS wins} -640 -110 0 0 0.2 0.2 {}
+T {0.5u/10u, about 8 uA, holds M low with VDD absent} -840 130 0 0 0.2 0.2 {}
 T {2u/1u inverters: SH drives the 200 um of MPTOP and MPBOTTOM gate} 100 -160 0 0 0.2 0.2 {}
