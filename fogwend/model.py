@@ -454,7 +454,10 @@ def matching_from(netlist_path, models_folder, folder):
     stage = subcircuit(text, "lna_stage1")
     reference = subcircuit(text, "iref_dist")
     tail_units = [line for line in stage.splitlines() if re.match(r"(?i)^x\S*\s+tail\s+vss\s+vss\s+rppd", line.strip())]
-    reference_units = [line for line in reference.splitlines() if re.search(r"(?i)\brppd\b", line) and line.lower().startswith("xrref")]
+    # every rppd of iref_dist but a shorted dummy is a VREF unit, XRREF in the schematic and
+    # renumbered once drawn
+    reference_units = [line for line in reference.splitlines()
+                       if re.search(r"(?i)^x\S*\s+(\S+)\s+(?!\1\s)\S+\s+\S+\s+rppd\b", line.strip())]
     if not tail_units or not reference_units:
         raise MeasurementError("no tail or reference rppd units found in the netlist")
     unit = reference_units[0]
