@@ -59,11 +59,9 @@ op
 let hold_xn_v = v(xdut.xn)
 let hold_tail_v = v(xdut.tail)
 let kt = 1.380649e-23 * (v(celsius) + 273.15)
-let chold = @c.xmux.xcholdp.c1[capacitance]
 set hold_xn_v = $&hold_xn_v
 set hold_tail_v = $&hold_tail_v
 set kt = $&kt
-set chold = $&chold
 
 * differential current into XN/XP, seen across the holds
 noise v(xdut.xn, xdut.xp) vin1 dec 50 1 1e11 1
@@ -79,18 +77,16 @@ let x = pi * f * $t_int
 let weight = (sin(x) / x)^2 / gain_dc^2
 
 * Below 1 MHz, about one search of 23 cycles, flicker noise holds still over the search and acts
-* as offset, so it is summed apart.
+* as offset, so it is summed apart. The comparator and mux are drawn, and their extracted devices
+* carry no schematic names, so only the bench's own sources are split out.
 let fast = f ge 1e6
 let rms = onoise_spectrum^2 * fast
-let pair = (onoise_n.xdut.xminp.nsg13_lv_pmos^2 + onoise_n.xdut.xminn.nsg13_lv_pmos^2) * fast
-let latch = (onoise_n.xdut.xmlatpn.nsg13_lv_pmos^2 + onoise_n.xdut.xmlatpp.nsg13_lv_pmos^2) * fast
 let source = (onoise_rin1^2 + onoise_rref^2) * fast
-let switches = (onoise_n.xmux.xmin1.nsg13_lv_nmos^2 + onoise_n.xmux.xmref.nsg13_lv_nmos^2) * fast
 let slow = onoise_spectrum^2 * (1 - fast)
 
 * weighted trapezoids on the log grid
 let step = f[1, points - 1] - f[0, points - 2]
-foreach part rms pair latch source switches slow
+foreach part rms source slow
   let density = $part * weight
   let variance = mean((density[1, points - 1] + density[0, points - 2]) * step) * (points - 1) / 2
   let microvolts = sqrt(variance) * 1e6
@@ -103,21 +99,14 @@ let variance = mean((density[1, points - 1] + density[0, points - 2]) * step) * 
 let window_ratio = variance * 2 * $t_int
 echo "window_ratio = $&window_ratio"
 
-* hand figures: the pair with gamma 2/3, and kT/C of the two hold capacitors
+* hand figure: the pair with gamma 2/3
 let hand_pair_uv = sqrt(4 * $kt * (2 / 3) / (gm * $t_int)) * 1e6
-let hand_ktc_uv = sqrt(2 * $kt / $chold) * 1e6
 echo "hand_pair_uv = $&hand_pair_uv"
-echo "hand_ktc_uv = $&hand_ktc_uv"
 
-* the pair's gamma from its density at 100 MHz (point 400)
-let gamma_pair = pair[400] / gain_dc^2 * gm / (8 * $kt)
 let t_int_ps = $t_int * 1e12
 let gm_pair_us = gm * 1e6
-let chold_ff = $chold * 1e15
-echo "gamma_pair = $&gamma_pair"
 echo "t_int_ps = $&t_int_ps"
 echo "gm_pair_us = $&gm_pair_us"
-echo "chold_ff = $&chold_ff"
 echo "hold_xn_v = $hold_xn_v"
 echo "hold_tail_v = $hold_tail_v"
 .endc
