@@ -3,7 +3,7 @@
 MAGIC ?= magic
 KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lna_stage1 lna_stage2 iref_dist
+DRAWN := lna_stage1 lna_stage2 iref_dist cascode_bias
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
