@@ -1,9 +1,9 @@
-# Drawn core: Magic writes each stage's GDS, KLayout adds the resistors' EXTBlock
+# Drawn core: Magic writes each cell's GDS, KLayout adds the resistors' EXTBlock and rhigh's nSD
 
 MAGIC ?= magic
 KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lna_stage1 lna_stage2 iref_dist cascode_bias
+DRAWN := lna_stage1 lna_stage2 iref_dist cascode_bias bias_replica
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
@@ -22,4 +22,4 @@ layout-pictures: $(DRAWN:%=doc/img/%.png)
 
 doc/img/%.png: $(BUILD)/layout/%.gds tools/layout_png.py
 	@mkdir -p $(@D)
-	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ --width 900 --height $(if $(filter lna_stage2,$*),760,420)
+	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ --width 900 --height $(if $(filter lna_stage2 bias_replica cascode_bias,$*),760,420)
