@@ -9,7 +9,7 @@ parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("gds")
 parser.add_argument("png")
 parser.add_argument("--width", type=int, default=900)
-parser.add_argument("--height", type=int, default=600)
+parser.add_argument("--height", type=int, help="default: the cell's own aspect ratio, 300 to 900 pixels")
 args = parser.parse_args()
 
 view = lay.LayoutView()
@@ -20,4 +20,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(args.png, args.width, args.height)
+
+# a little margin round the cell's own proportions
+box = view.cellview(0).layout().top_cell().dbbox()
+height = args.height or min(900, max(300, round(args.width * box.height() / box.width() * 1.05)))
+view.save_image(args.png, args.width, height)
