@@ -169,3 +169,69 @@ proc neutralization {cell x_c y_cap tm1_top c b lowest {b_low 3}} {
 proc bus {low high track first last} {
     stack $low $high [expr {$first - 0.4}] [lindex $track 0] [expr {$last + 0.4}] [lindex $track 1]
 }
+
+# strongarm, cmp_mux and stby_shift: MOS units in their own rings, flipped placement, single vias
+
+proc mos {type w l} {
+    magic::gencell_makecell sg13g2::$type w $w l $l nf 1 guard 1
+}
+
+# distance of the drain (left) and source (right) straps from a generated device's centre, and
+# height of its top gate contact from the ring's half height
+proc mos_sd {l} {
+    expr {$l / 2.0 + 0.19}
+}
+
+proc mos_gate {ring_y} {
+    expr {$ring_y - 0.37}
+}
+
+# placed mirrored left to right, which puts the drain strap on the right
+proc place_flipped {cell x y} {
+    place $cell $x $y
+    sideways
+}
+
+# one cut on each via level from m$low to m$high at a point, on 0.3 um pads. A pad that no wire
+# continues on its own level needs half 0.2 for the metal's minimum area.
+proc via_at {low high x y {half 0.15}} {
+    stack $low $high [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# a 0.3 um wire along x at y, or along y at x
+proc wire_x {layer x1 x2 y} {
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+}
+
+proc wire_y {layer x y1 y2} {
+    rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# a gate from its top contact (offset above the device's centre y) on Metal2 to a Metal3 track,
+# and a strap (or a ring tab, from Metal1) on Metal3 to a Metal4 track. The bottom gate contact
+# gets Metal2 out over the ring, since its own pad is under Metal2's minimum area.
+proc gate_to {x y offset track} {
+    set top [expr {$y + $offset}]
+    set bottom [expr {$y - $offset}]
+    rect m2 [expr {$x - 0.15}] [expr {$bottom - 0.5}] [expr {$x + 0.15}] $bottom
+    if {$track > $top} {
+        rect m2 [expr {$x - 0.15}] $top [expr {$x + 0.15}] [expr {$track + 0.15}]
+    } else {
+        rect m2 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] $top
+    }
+    via_at 2 3 $x $track
+}
+
+# A strap of a narrow device is too short for Metal2's minimum area, so its pad can be drawn
+# longer by reach (to the right, or to the left if negative), away from the gate contacts.
+proc strap_to {x y track {low 2} {reach 0}} {
+    via_at $low 3 $x $y
+    if {$reach != 0} {
+        wire_x m2 $x [expr {$x + $reach}] $y
+    }
+    if {$low == 1} {
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    wire_y m3 $x $y $track
+    via_at 3 4 $x $track
+}
