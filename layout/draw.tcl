@@ -207,18 +207,16 @@ proc wire_y {layer x y1 y2} {
     rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
 }
 
-# a gate from its top contact (offset above the device's centre y) on Metal2 to a Metal3 track,
-# and a strap (or a ring tab, from Metal1) on Metal3 to a Metal4 track. The bottom gate contact
-# gets Metal2 out over the ring, since its own pad is under Metal2's minimum area.
+# A gate from its contact on the track's side (offset from the device's centre y) on Metal2 to a
+# Metal3 track. The other gate contact gets Metal2 out over the ring, since its own pad is under
+# Metal2's minimum area. A strap (or a ring tab, from Metal1) goes on Metal3 to a Metal4 track.
 proc gate_to {x y offset track} {
-    set top [expr {$y + $offset}]
-    set bottom [expr {$y - $offset}]
-    rect m2 [expr {$x - 0.15}] [expr {$bottom - 0.5}] [expr {$x + 0.15}] $bottom
-    if {$track > $top} {
-        rect m2 [expr {$x - 0.15}] $top [expr {$x + 0.15}] [expr {$track + 0.15}]
-    } else {
-        rect m2 [expr {$x - 0.15}] [expr {$track - 0.15}] [expr {$x + 0.15}] $top
-    }
+    set side [expr {$track > $y ? 1 : -1}]
+    set used [expr {$y + $side * $offset}]
+    set other [expr {$y - $side * $offset}]
+    set reach [expr {$other - $side * 0.5}]
+    rect m2 [expr {$x - 0.15}] [expr {min($other, $reach)}] [expr {$x + 0.15}] [expr {max($other, $reach)}]
+    rect m2 [expr {$x - 0.15}] [expr {min($used, $track - 0.15)}] [expr {$x + 0.15}] [expr {max($used, $track + 0.15)}]
     via_at 2 3 $x $track
 }
 
