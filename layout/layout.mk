@@ -3,7 +3,7 @@
 MAGIC ?= magic
 KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lna_stage1 lna_stage2 stby_shift cmp_mux
+DRAWN := lna_stage1 lna_stage2 stby_shift cmp_mux strongarm
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
