@@ -26,18 +26,20 @@ set pattern {A B B A B A A B}
 set pattern_swapped {B A A B A B B A}
 
 # rows top to bottom: cell, units, order, body tab net (or none), strap nets on the tracks below
-# and gate nets on the tracks above, in track order
+# and gate nets on the tracks above, in track order. Each track has the twin of its neighbour on
+# the other side, or the gate order alternates from row to row, so that OUTP and OUTN, XP and
+# XN, INP and INN couple alike to the rest.
 set rows [list \
     [list $tail {L {CLKB TAIL VDD} R {CLKB TAIL VDD}} {L R} VDD {VDD TAIL} {CLKB}] \
-    [list $pair $pair_units $pattern {} {TAIL XN XP} {INP INN}] \
-    [list $pair $pair_units $pattern_swapped {} {TAIL XN XP} {INP INN}] \
-    [list $pair $pair_units $pattern_swapped {} {TAIL XN XP} {INP INN}] \
-    [list $pair $pair_units $pattern {} {TAIL XN XP} {INP INN}] \
-    [list $pair $latch_p_units $pattern {} {XN XP OUTN OUTP} {OUTP OUTN}] \
-    [list $pair $latch_p_units $pattern_swapped {} {XN XP OUTN OUTP} {OUTP OUTN}] \
-    [list $latch_n $latch_n_units $pattern VSS {VSS OUTN OUTP} {OUTP OUTN}] \
+    [list $pair $pair_units $pattern {} {XN TAIL XP} {INP INN}] \
+    [list $pair $pair_units $pattern_swapped {} {XN TAIL XP} {INN INP}] \
+    [list $pair $pair_units $pattern_swapped {} {XN TAIL XP} {INP INN}] \
+    [list $pair $pair_units $pattern {} {XN TAIL XP} {INN INP}] \
+    [list $pair $latch_p_units $pattern {} {XN OUTN OUTP XP} {OUTP OUTN}] \
+    [list $pair $latch_p_units $pattern_swapped {} {XN OUTN OUTP XP} {OUTN OUTP}] \
+    [list $latch_n $latch_n_units $pattern VSS {OUTN VSS OUTP} {OUTP OUTN}] \
     [list $reset {X {CLKB XN VSS} O {CLKB OUTN VSS} P {CLKB OUTP VSS} Y {CLKB XP VSS}} {X O P Y} VSS \
-        {VSS XN XP OUTN OUTP} {CLKB}] \
+        {XN OUTN VSS OUTP XP} {CLKB}] \
 ]
 
 # Risers on Metal5 beside the rows, from the axis outwards. TAIL, CLKB and VSS have one on
