@@ -22,4 +22,4 @@ layout-pictures: $(DRAWN:%=doc/img/%.png)
 
 doc/img/%.png: $(BUILD)/layout/%.gds tools/layout_png.py
 	@mkdir -p $(@D)
-	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ --width 900 --height $(if $(filter lna_stage2,$*),760,420)
+	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ --width 900 --height $(if $(filter lna_stage2 cmp_mux strongarm,$*),760,420)
