@@ -26,18 +26,19 @@ set pattern {A B B A B A A B}
 set pattern_swapped {B A A B A B B A}
 
 # rows top to bottom: cell, units, order, body tab net (or none), strap nets on the tracks below
-# and gate nets on the tracks above, in track order. Each track has the twin of its neighbour on
-# the other side, or the gate order alternates from row to row, so that OUTP and OUTN, XP and
-# XN, INP and INN couple alike to the rest.
+# and gate nets on the tracks above, in track order. Each strap group is mirrored about its
+# middle and closed by a quiet net (TAIL, VDD, VSS) on both ends, and the gate order alternates
+# from row to row, so that OUTP and OUTN, XP and XN, INP and INN couple alike to the rest. A
+# strap goes to the lower track of a net that has two.
 set rows [list \
     [list $tail {L {CLKB TAIL VDD} R {CLKB TAIL VDD}} {L R} VDD {VDD TAIL} {CLKB}] \
-    [list $pair $pair_units $pattern {} {XN TAIL XP} {INP INN}] \
-    [list $pair $pair_units $pattern_swapped {} {XN TAIL XP} {INN INP}] \
-    [list $pair $pair_units $pattern_swapped {} {XN TAIL XP} {INP INN}] \
-    [list $pair $pair_units $pattern {} {XN TAIL XP} {INN INP}] \
-    [list $pair $latch_p_units $pattern {} {XN OUTN OUTP XP} {OUTP OUTN}] \
-    [list $pair $latch_p_units $pattern_swapped {} {XN OUTN OUTP XP} {OUTN OUTP}] \
-    [list $latch_n $latch_n_units $pattern VSS {OUTN VSS OUTP} {OUTP OUTN}] \
+    [list $pair $pair_units $pattern {} {TAIL XN XP TAIL} {INP INN}] \
+    [list $pair $pair_units $pattern_swapped {} {TAIL XN XP TAIL} {INN INP}] \
+    [list $pair $pair_units $pattern_swapped {} {TAIL XN XP TAIL} {INP INN}] \
+    [list $pair $pair_units $pattern {} {TAIL XN XP TAIL} {INN INP}] \
+    [list $pair $latch_p_units $pattern {} {VDD XN OUTN OUTP XP VDD} {OUTP OUTN}] \
+    [list $pair $latch_p_units $pattern_swapped {} {VDD XN OUTN OUTP XP VDD} {OUTN OUTP}] \
+    [list $latch_n $latch_n_units $pattern VSS {VSS OUTN OUTP VSS} {OUTP OUTN}] \
     [list $reset {X {CLKB XN VSS} O {CLKB OUTN VSS} P {CLKB OUTP VSS} Y {CLKB XP VSS}} {X O P Y} VSS \
         {XN OUTN VSS OUTP XP} {CLKB}] \
 ]
@@ -115,13 +116,20 @@ foreach row $rows y_row $centres {
 }
 
 # The PMOS rings of the pair and latch rows are tied by Metal1 along their outer edges, which
-# meets the VDD track under the tail row.
-set y_vdd [lindex $tracks [expr {[lsearch $tracks VDD] + 1}]]
+# meets every VDD track.
 set pmos_half [expr {8 * [lindex $ring($pair) 0]}]
-set y_pmos_low [expr {[lindex $centres 6] - [lindex $ring($pair) 1]}]
+set vdd_tracks {}
+foreach {net y_track layer} $tracks {
+    if {$net eq "VDD"} {
+        lappend vdd_tracks $y_track
+    }
+}
+lassign [span $vdd_tracks] y_vdd_low y_vdd
 foreach sign {-1 1} {
-    mirrored $sign rect m1 [expr {$pmos_half - 0.08}] $y_pmos_low [expr {$pmos_half + 0.22}] $y_vdd
-    via_at 1 4 [expr {$sign * ($pmos_half + 0.07)}] $y_vdd 0.2
+    mirrored $sign rect m1 [expr {$pmos_half - 0.08}] [expr {$y_vdd_low - 0.2}] [expr {$pmos_half + 0.22}] [expr {$y_vdd + 0.2}]
+    foreach y_track $vdd_tracks {
+        via_at 1 4 [expr {$sign * ($pmos_half + 0.07)}] $y_track 0.2
+    }
 }
 
 # NOR latch and clock inverter right of the risers, with VDD level with the lower latch row.
