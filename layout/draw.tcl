@@ -172,6 +172,8 @@ proc bus {low high track first last} {
 
 # strongarm, cmp_mux and stby_shift: MOS units in their own rings, flipped placement, single vias
 
+# Take every extent before the first place. An extent taken after it loads the cell away and
+# back, and the instances placed after that were lost from the GDS.
 proc mos {type w l} {
     magic::gencell_makecell sg13g2::$type w $w l $l nf 1 guard 1
 }

@@ -52,7 +52,7 @@ for {set k 0} {$k < 6} {incr k} {
     set riser(L,[lindex $left_risers $k]) -$x
     set riser(R,[lindex $right_risers $k]) $x
 }
-set x_cells [expr {$x + 1.5}]
+set x_cells [expr {$riser(R,VSS) + 1.5}]
 
 # track heights: each row's gate tracks 0.6 um apart above its ring, its strap tracks below
 array set length [list $pair 0.5 $tail 0.26 $latch_n 1.0 $reset 0.5]
