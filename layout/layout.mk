@@ -3,7 +3,7 @@
 MAGIC ?= magic
 KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lna_stage1 lna_stage2
+DRAWN := lna_stage1 lna_stage2 idac5
 
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
@@ -22,4 +22,4 @@ layout-pictures: $(DRAWN:%=doc/img/%.png)
 
 doc/img/%.png: $(BUILD)/layout/%.gds tools/layout_png.py
 	@mkdir -p $(@D)
-	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ --width 900 --height $(if $(filter lna_stage2,$*),760,420)
+	$(LAYOUT_PYTHON) tools/layout_png.py $< $@ --width 900 --height $(if $(filter lna_stage2,$*),760,$(if $(filter idac5,$*),660,420))
