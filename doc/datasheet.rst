@@ -503,8 +503,11 @@ row or check into a failing one.
      - the same slip in the layout
      - LVS of lna_stage1 (core configuration)
    * - dac_msb_weight
-     - the DAC's MSB bank drawn with 24 units instead of 16
-     - the model's trim error row, model_bias_stage1
+     - the DAC's MSB bank drawn with 24 units instead of 16 (schematic)
+     - LVS of idac5 (core configuration)
+   * - idac5_unit_wrong_bank
+     - one B3 unit of the DAC's source array wired to the B4 node (layout)
+     - LVS of idac5 (core configuration)
    * - cal_last_not_cleared
      - the flag of the last decision left out of the EN clear and the restart
      - the logic bench
