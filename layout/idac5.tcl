@@ -9,7 +9,8 @@ load idac5
 # half unit, D a dummy. The lower five rows are the upper five turned by 180 degrees, with H
 # turned into D, so every bank is made of pairs placed symmetrically about the array centre. A
 # linear gradient in x or y then moves every bank by the same fraction and the ratios hold. Every
-# column holds six F and two 4, which spreads the large banks evenly over the array.
+# column holds six F and two 4, which spreads the large banks evenly over the array. The dummy
+# ring and the well ties between the rows give every finger the same surroundings.
 set map {
     4F4FF2F4FF4F4FF3
     F2FF4F4FF3F3FF4F
@@ -25,7 +26,8 @@ set map {
 set rows [llength $map]
 set columns [string length [lindex $map 0]]
 
-# drain track of each bank (y offset in a row), and its switch pair: gates, fingers, finger width
+# Drain track of each bank (y offset in a row), and its switch pair: gates, fingers and finger
+# width. Each switch keeps the schematic's total width (m times 0.5u) in fewer, wider fingers.
 set tracks {F 1.68 4 1.12 3 0.56 2 0.0 1 -0.56 0 -1.12 H -1.68}
 set pairs {
     F STBY  STBYB 12 4
@@ -63,6 +65,7 @@ for {set r -1} {$r <= $rows} {incr r} {
         place $unit $x $y
         set bank [string index [lindex $map $r] $c]
         if {$bank eq "D"} {
+            # inner dummy, tied to VDD through its source strap
             rect m1 [expr {$x - 2.34}] [expr {$y - 0.93}] [expr {$x + 2.34}] [expr {$y + 0.93}]
             rect m1 [expr {$x - 1.94}] [expr {$y - 1.325}] [expr {$x + 1.94}] [expr {$y + 1.325}]
             continue
@@ -89,7 +92,7 @@ dict for {bank in_rows} $present {
 }
 
 # PBIAS rails to a Metal2 spine over each dummy column. The dummies there carry no Metal2, which
-# leaves room for the jog, and their plate stops short of the gate pads' height so the rail end
+# leaves room for the jog, and their plate is narrower at the gate pads' height so the rail end
 # clears it.
 foreach {x_spine x_edge sign} [list $x_left [column_x 0] -1 $x_right [column_x [expr {$columns - 1}]] 1] {
     for {set r 0} {$r < $rows} {incr r} {
@@ -145,6 +148,8 @@ set y_out [expr {$y_active - 5.0}]
 set y_dump [expr {$y_active - 5.8}]
 set y_ring [expr {$y_active - 7.0}]
 set y_inv [expr {$y_ring - 5.5}]
+set y_bar [expr {$y_active + 0.22}]
+set x_first -27.0
 set finger 0.51
 
 proc switch_device {x nf w y_active bar_end y_node y_drain} {
@@ -162,7 +167,7 @@ proc switch_device {x nf w y_active bar_end y_node y_drain} {
     list [expr {$x - $nf / 2.0 * $::finger}] [expr {$x + $nf / 2.0 * $::finger}]
 }
 
-set cursor [expr {-27.0}]
+set cursor $x_first
 set inverters {}
 foreach {bank gate_on gate_dump nf w} $pairs {
     set x_inv [expr {$cursor + $nf * $finger + 0.68}]
@@ -173,7 +178,6 @@ foreach {bank gate_on gate_dump nf w} $pairs {
     lassign [switch_device [expr {$x_a - $span}] $nf $w $y_active [expr {$x_a + 0.15}] $y_node $y_out] node_left
     lassign [switch_device [expr {$x_y + $span}] $nf $w $y_active [expr {$x_y - 0.15}] $y_node $y_dump] - node_right
     rect m3 [expr {$node_left - 0.15}] [expr {$y_node - 0.2}] [expr {$node_right + 0.15}] [expr {$y_node + 0.2}]
-    set y_bar [expr {$y_active + 0.22}]
 
     # gate lines down to the inverter, or to the STBY pins for the floor
     if {$bank eq "F"} {
@@ -212,13 +216,13 @@ set nmos_x [expr {$x_last + 6.0}]
 set nmos_y [expr {$y_inv - 1.5}]
 set nmos [magic::gencell_makecell sg13g2::sg13_hv_nmos w 5 l 0.5 nf 4 guard 1 viagate 0]
 place $nmos $nmos_x $nmos_y
-set y_bar [expr {$nmos_y + 2.72}]
-rect m1 [expr {$nmos_x - 1.55}] [expr {$y_bar - 0.105}] [expr {$nmos_x + 1.55}] [expr {$y_bar + 0.105}]
+set y_gate [expr {$nmos_y + 2.72}]
+rect m1 [expr {$nmos_x - 1.55}] [expr {$y_gate - 0.105}] [expr {$nmos_x + 1.55}] [expr {$y_gate + 0.105}]
 rect m1 [expr {$nmos_x - 1.55}] [expr {$nmos_y - 2.8}] [expr {$nmos_x + 1.55}] [expr {$nmos_y - 2.64}]
 for {set i 0} {$i <= 4} {incr i} {
     set xs [expr {$nmos_x + ($i - 2) * 0.88}]
     if {$i % 2} {
-        rect via1 [expr {$xs - 0.1}] [expr {$y_bar - 0.1}] [expr {$xs + 0.1}] [expr {$y_bar + 0.1}]
+        rect via1 [expr {$xs - 0.1}] [expr {$y_gate - 0.1}] [expr {$xs + 0.1}] [expr {$y_gate + 0.1}]
         rect m2 [expr {$xs - 0.1}] $nmos_y [expr {$xs + 0.1}] $y_dump
         stack 2 3 [expr {$xs - 0.15}] [expr {$y_dump - 0.15}] [expr {$xs + 0.15}] [expr {$y_dump + 0.15}]
     } else {
@@ -230,7 +234,6 @@ for {set i 0} {$i <= 4} {incr i} {
 }
 
 # OUT and DUMP buses
-set x_first [expr {-27.0}]
 rect m3 $x_first [expr {$y_out - 0.2}] $x_last [expr {$y_out + 0.2}]
 rect m3 $x_first [expr {$y_dump - 0.2}] [expr {$nmos_x + 1.0}] [expr {$y_dump + 0.2}]
 
