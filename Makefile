@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlists lvs-netlists rtl venv layout test clean
-all: netlists lvs-netlists rtl venv layout
+all: netlists lvs-netlists rtl venv layout merged
 
 netlists: $(NETLISTS)
 

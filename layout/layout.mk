@@ -8,6 +8,17 @@ DRAWN := lna_stage1 lna_stage2 iref_dist cascode_bias bias_replica stby_shift cm
 layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
 
+# The netlists that the whole design simulates: Magic's extraction with parallel MOS fingers
+# merged into one instance each (signoff/fogwend.toml, extracted)
+MERGED := $(DRAWN:%=$(BUILD)/merged/%.spice)
+.PHONY: merged
+merged: $(MERGED)
+$(MERGED) &: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/lvs/%.spice) layout/merge_fingers.py
+	signoff extract signoff/fogwend_core.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	  python3 layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	done
+
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	@rm -f $@
