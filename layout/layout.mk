@@ -9,14 +9,14 @@ layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 lvs-netlists: $(DRAWN:%=$(BUILD)/lvs/%.spice)
 
 # The netlists that the whole design simulates: Magic's extraction with parallel MOS fingers
-# merged into one instance each (signoff/fogwend.toml, extracted)
+# merged into as many multi-finger devices as the schematic has instances (signoff/fogwend.toml)
 MERGED := $(DRAWN:%=$(BUILD)/merged/%.spice)
 .PHONY: merged
 merged: $(MERGED)
 $(MERGED) &: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/lvs/%.spice) layout/merge_fingers.py
 	signoff extract signoff/fogwend_core.toml $(DRAWN)
 	for cell in $(DRAWN); do \
-	  python3 layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	  python3 layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/lvs/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
 	done
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py

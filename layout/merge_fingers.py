@@ -1,4 +1,4 @@
-"""Magic's extraction of a drawn cell with its parallel MOS fingers merged into one instance each."""
+"""Magic's extraction of a drawn cell with its parallel MOS fingers merged into multi-finger devices."""
 
 import argparse
 import re
@@ -8,7 +8,7 @@ from pathlib import Path
 
 MOS = re.compile(r"(?i)^sg13_(lv|hv)_(n|p)mos$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-PAIRS = (("ad", "as"), ("pd", "ps"))
+SIDES = ("ad", "as", "pd", "ps")
 
 
 def value(text):
@@ -18,69 +18,97 @@ def value(text):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
-def merge(lines):
-    """Lines of one subcircuit body, with fingers that share every terminal, model, w and l
-    replaced by one instance of m equal to their count. Drain and source are put in name order
-    first, each with its own area and perimeter, and the merged instance carries the mean of
-    each so that m times it is the fingers' sum."""
+def device(line):
+    """Terminals in name order with their areas, model and the other parameters of a MOS line,
+    or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].upper().startswith("X") or not MOS.match(fields[5]):
+        return None
+    name, drain, gate, source, bulk, model = fields[:6]
+    parameters = dict(field.split("=", 1) for field in fields[6:])
+    if drain.lower() > source.lower():
+        drain, source = source, drain
+        for first, second in (("ad", "as"), ("pd", "ps")):
+            if first in parameters or second in parameters:
+                parameters[first], parameters[second] = parameters.get(second, "0"), parameters.get(first, "0")
+    return name, (drain, gate, source, bulk, model), parameters
+
+
+def folded(terminals):
+    return tuple(name.lower() for name in terminals)
+
+
+def schematic_units(lines):
+    """How many instances the schematic gives each group of parallel devices (m counted)."""
+    units = defaultdict(int)
+    for line in lines:
+        found = device(line)
+        if found:
+            _, terminals, parameters = found
+            units[folded(terminals)] += int(value(parameters.get("m", "1")))
+    return units
+
+
+def merge(lines, units):
+    """Lines of an extracted subcircuit, with fingers that share every terminal, model, w and l
+    merged into as many multi-finger devices as the schematic has instances there (one where it
+    has none). Each device keeps the summed areas and perimeters of its fingers, and its width
+    draws its mismatch once, like a drawn multi-finger device of that width."""
     groups = defaultdict(list)
-    order = []
     out = []
     for line in lines:
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].upper().startswith("X") or not MOS.match(fields[5]):
+        found = device(line)
+        if found is None:
             out.append(line)
             continue
-        name, drain, gate, source, bulk, model = fields[:6]
-        parameters = dict(field.split("=", 1) for field in fields[6:])
-        if drain > source:
-            drain, source = source, drain
-            for first, second in PAIRS:
-                if first in parameters or second in parameters:
-                    parameters[first], parameters[second] = parameters.get(second, "0"), parameters.get(first, "0")
-        count = int(value(parameters.pop("m", "1")))
+        name, terminals, parameters = found
+        if value(parameters.pop("m", "1")) != 1 or value(parameters.get("ng", "1")) != 1:
+            raise ValueError(f"{name}: an extracted finger with m or ng")
         for size in ("w", "l"):
             value(parameters.get(size, ""))
-        shape = tuple(sorted((key, parameters[key]) for key in parameters if key not in ("ad", "as", "pd", "ps")))
-        key = (drain, gate, source, bulk, model, shape)
+        shape = tuple(sorted((key, text) for key, text in parameters.items() if key not in SIDES + ("ng",)))
+        key = (folded(terminals), shape)
         if key not in groups:
-            order.append(key)
             out.append(key)
-        groups[key].append((name, count, parameters))
+        groups[key].append((name, terminals, parameters))
 
     text = []
     for item in out:
-        if not isinstance(item, tuple):
+        if isinstance(item, str):
             text.append(item)
             continue
-        drain, gate, source, bulk, model, shape = item
+        key, shape = item
         fingers = groups[item]
-        total = sum(count for _, count, _ in fingers)
-        fields = [fingers[0][0], drain, gate, source, bulk, model]
-        for side in ("ad", "as", "pd", "ps"):
-            if any(side in parameters for _, _, parameters in fingers):
-                mean = sum(count * value(parameters.get(side, "0")) for _, count, parameters in fingers) / total
-                fields.append(f"{side}={mean:.9g}")
-        fields += [f"{key}={text_value}" for key, text_value in shape]
-        fields.append(f"m={total}")
-        text.append(" ".join(fields))
+        count = max(1, min(len(fingers), units.get(key, 1)))
+        for index in range(count):
+            chunk = fingers[index::count]
+            fields = [chunk[0][0], *chunk[0][1]]
+            for side in SIDES:
+                if any(side in parameters for _, _, parameters in chunk):
+                    fields.append(f"{side}={sum(value(parameters.get(side, '0')) for _, _, parameters in chunk):.9g}")
+            for key, text_value in shape:
+                fields.append(f"w={len(chunk) * value(text_value):.9g}" if key == "w" else f"{key}={text_value}")
+            fields.append(f"ng={len(chunk)}")
+            text.append(" ".join(fields))
     return text
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", type=Path, help="the netlist that signoff extract wrote")
+    parser.add_argument("schematic", type=Path, help="the cell's LVS netlist, for its instance count of each group")
     parser.add_argument("output", type=Path)
     args = parser.parse_args(argv)
-    if not args.extracted.is_file():
-        print(f"error: {args.extracted}: no such file", file=sys.stderr)
-        return 1
+    for path in (args.extracted, args.schematic):
+        if not path.is_file():
+            print(f"error: {path}: no such file", file=sys.stderr)
+            return 1
     lines = args.extracted.read_text().splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         print(f"error: {args.extracted}: no subcircuit", file=sys.stderr)
         return 1
     try:
-        merged = merge(lines)
+        merged = merge(lines, schematic_units(args.schematic.read_text().splitlines()))
     except ValueError as error:
         print(f"error: {args.extracted}: {error}", file=sys.stderr)
         return 1
