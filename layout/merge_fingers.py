@@ -39,13 +39,13 @@ def folded(terminals):
 
 
 def schematic_units(lines):
-    """How many instances the schematic gives each group of parallel devices (m counted)."""
+    """How many instances the schematic gives each group of parallel devices. An instance with m
+    draws its mismatch once, so it counts as one."""
     units = defaultdict(int)
     for line in lines:
         found = device(line)
         if found:
-            _, terminals, parameters = found
-            units[folded(terminals)] += int(value(parameters.get("m", "1")))
+            units[folded(found[1])] += 1
     return units
 
 
