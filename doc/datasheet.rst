@@ -36,17 +36,17 @@ listed below.
    * - lna_stage2
      - Cascode pair of sixteen npn13G2, neutralization, VCAS decoupling on its own pin (VCASC), tail and base rppd (drawn)
    * - bias_replica
-     - Four-instance HBT replica with its rppd tail, an rsil emitter resistor and a two-unit base feed that stand for the stage's metal and base feed, and an hv turn-around, one for each stage. In standby its mirror gates are held off
+     - Four-instance HBT replica with its rppd tail, an rsil emitter resistor and a two-unit base feed that stand for the stage's metal and base feed, and an hv turn-around, one for each stage. In standby its mirror gates are held off (drawn)
    * - idac5
-     - PMOS current DAC, a 48-unit floor, binary 1-2-4-8-16 units and a half unit, every unit steered to a dump diode in standby
+     - PMOS current DAC, a 48-unit floor, binary 1-2-4-8-16 units and a half unit, every unit steered to a dump diode in standby (drawn)
    * - iref_dist
-     - IREF mirror, copies to both DACs and the VREF rppd
+     - IREF mirror, copies to both DACs and the VREF rppd (drawn)
    * - cascode_bias
-     - Cascode base divider riding on the stage-2 replica, switched off in standby with the bases held by a high-value divider
+     - Cascode base divider riding on the stage-2 replica, switched off in standby with the bases held by a high-value divider (drawn)
    * - stby_shift
-     - Level shifter from STBY to the VDDH switches of the replicas and the cascode divider
+     - Level shifter from STBY to the VDDH switches of the replicas and the cascode divider (drawn)
    * - cmp_mux, strongarm
-     - 2:1 pass-gate mux and PMOS-input StrongARM with a NOR latch
+     - 2:1 pass-gate mux and PMOS-input StrongARM with a NOR latch (both drawn)
    * - fogwend_cal
      - Calibration controller (SystemVerilog)
 
@@ -156,8 +156,8 @@ Performance
 
 The figures in this section come from the CI run named in the table at the end (``signoff run
 signoff/fogwend.toml`` on a clean clone), and the plots from one ``signoff sim`` run per corner of the
-same benches (``make datasheet-plots``). The two RF stages are simulated as their extracted layout
-(capacitance only), and every other block as its schematic with estimated wire loads. The rf bench
+same benches (``make datasheet-plots``). Every analog cell is simulated as its extracted layout
+(capacitance only, see Layout below), and the coils as lumped models at the stage ports. The rf bench
 trims both stages by the same bit search as the logic, then takes S-parameters (port 1 at 50 ohm,
 port 2 at 100 ohm differential) and .noise. The chip bench is the whole macro in one transient with
 the calibration logic in d_cosim: power-up, enable, the search, one standby cycle after READY and
@@ -478,9 +478,10 @@ Every row at every corner
 
 The table gives each row of the specification and the project's own rows at every corner. The
 Mismatch column gives the worst of the mismatch samples at typ, with their count. The From column
-says what was simulated: "extracted stages" means the two drawn stages as their C-only extraction
-with every other block as schematic, "schematic" means the cell's schematic, and "model" the Python
-model.
+says what was simulated: "extracted cells" means every drawn cell as its C-only extraction with its
+parallel fingers merged, "schematic" means the cell's schematic, and "model" the Python model. The
+last column gives each row's largest move from the CI run of a8e9780, where only the two RF stages
+were drawn and every other cell was its schematic with estimated wire loads.
 
 .. include:: datasheet_rows.rst
 

@@ -1180,3 +1180,59 @@ IREF-absent run traced
    collectors, so the tone's first corner left a loop that the step control could not resolve. At
    the stated Q the run completes, and it still does with standby added (make crossings, where
    FAULT now rises with READY in both IREF-absent runs and in the IREF-late run).
+
+Extracted fingers one by one
+   Magic gives every MOS finger of a drawn cell its own instance. With only the three bias cells
+   drawn, iref_dist came out as 255 instances against the schematic's 10 and bias_replica as 242
+   against 84, and one chip run at typ took 12.5 minutes against about 4 (signoff sim). Each
+   finger is a PSP evaluation of its own, and the chip bench runs at five corners and 16 mismatch
+   samples.
+
+   The whole design now reads Magic's netlist with the parallel fingers merged (make merged,
+   layout/merge_fingers.py). The first merge put every finger of a group into one instance with m.
+   That draws one width and one length error for a whole mirror side, which is the case the entry
+   "Matched groups as wide devices" found to spread the replica tail more, so the merge now
+   builds as many multi-finger devices as the schematic has instances on those nets, each with
+   its fingers' summed areas. An instance with m counts as one, since it draws its mismatch once.
+
+   ============================  ==============  ============  ==============  ==============
+   Netlist (typ, signoff sim)    idac5 bench     headroom      settling tau    chip bench
+   ============================  ==============  ============  ==============  ==============
+   fingers one by one            141 s           172.63 mV     4.28 ns
+   one instance a group          23 s            172.63 mV     4.27 ns         5.0 min
+   one device a schematic unit   29 s            172.64 mV     4.21 ns         6.4 min
+   ============================  ==============  ============  ==============  ==============
+
+   The chip run of the last line shared the machine with a core run, and the one-by-one chip run
+   with only three cells drawn is the 12.5 minutes above.
+
+Comparator offset from the drawn wiring
+   The first drawn StrongARM had 7.4 mV of offset at typ behind the drawn mux, against 0.08 mV on
+   the schematic (strongarm_offset bench, signoff sim). The strap tracks of the pair and latch rows
+   put XN and XP, and OUTN and OUTP, beside different neighbours. Mirroring each strap group about
+   its middle and closing it with a quiet net (TAIL, VDD or VSS) on both ends took it to 2.3 mV.
+   What is left is a capacitance difference of about 4 fF on XP against XN (87.6 and 83.8 fF) and
+   of 3 fF on OUTP against OUTN, most likely from the wiring to the NOR latch and the clock
+   inverter, which sit on one side. The block row and the whole-design offset rows are met (limit
+   9 mV), and at 0.3 V the 2.3 mV moves a trimmed stage current by about 0.8 %.
+
+Comparator noise split lost with the drawn cells
+   The comparator noise bench split its estimate into the input pair, the latch and the mux
+   switches by their device names. Those names are gone once the comparator and mux are
+   extracted, so the bench now splits off only its own source resistors and prints the total,
+   which is the printed row.
+
+MSB fault past the drawn DAC
+   The planted fault dac_msb_weight adds a third MSB device to the DAC's schematic. Once the DAC is
+   drawn every bench simulates the extraction, so the slip never reaches the model's trim error
+   row that caught it before. LVS of idac5 in the core configuration catches it now (W of 96 um in
+   the schematic against 64 um drawn), together with the new layout fault idac5_unit_wrong_bank.
+
+Extents before placing
+   In Magic, reading a generated cell's size after the first instance had been placed (the
+   extent procedure loads the child) made later instances of that cell vanish from the GDS. The
+   drawing scripts now take every size before they place anything, and draw.tcl says so.
+
+Replica emitter resistor without its ring
+   The rsil generator's guard ring puts its pSD within 0.31 um of the rsil's EXTBlock, which fails
+   EXTB.c, so REMIT in bias_replica is drawn without the ring.

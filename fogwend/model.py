@@ -568,6 +568,10 @@ def main(argv=None):
         return lines
     lines.append(result_line("comparator_offset_mv", 1e3 * matching.comparator_offset))
     lines.append(result_line("comparator_sigma_mv", 1e3 * matching.comparator_sigma))
+    lines.append(result_line("rppd_unit_sigma_pct", 100 * matching.resistor_sigma))
+    lines.append(result_line("rppd_ratio_sigma_pct", 100 * resistor_spread(matching)))
+    lines.append(result_line("stage_tail_units", matching.stage_tail_units))
+    lines.append(result_line("vref_units", matching.reference_units))
     for number, name in enumerate(STAGES, 1):
         lines.append(result_line(f"trim_code{number}", trimmed_code(records[name], matching.comparator_offset)))
         sensitivity = area_sensitivity(folder, name)

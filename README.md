@@ -58,13 +58,18 @@ for about 2 ns of each wake from standby (up to 1.43 V at 1 to 3 mA), the IIP3 a
 noise-figure stretch rows, the model's IIP3 at the slow corners outside CI, and the IREF-late run,
 which FAULT now flags.
 
-The two RF stages (lna_stage1, lna_stage2) are drawn in Magic and simulated as their C-only
-extraction. The bias cells, DACs, comparator and coils are schematic, and the coils are lumped
-models at the stages' ports. `signoff run signoff/fogwend_core.toml` judges the drawn stages alone:
-DRC, LVS, extraction, each stage's gain at every corner, and the two planted faults that LVS must
+Every analog leaf is drawn in Magic and every bench simulates its C-only extraction: the two RF
+stages, the replica bias cells, the DAC, the IREF distribution, the cascode divider, the level
+shifter, the comparator mux and the StrongARM. Magic's netlists enter with their parallel fingers
+merged into the schematic's devices (`make merged`). The coils are lumped models at the stages'
+ports, and the calibration logic runs in Icarus through d_cosim. `signoff run
+signoff/fogwend_core.toml` judges each drawn cell alone: DRC, LVS, extraction, one row on each
+block at every corner (stage gain, DAC DNL, replica current at code 16, VREF, cascode divider,
+level shifter, mux path match and comparator offset), and the four planted faults that LVS must
 catch.
 
 ![lna_stage1](doc/img/lna_stage1.png)
+![idac5](doc/img/idac5.png)
 
 Every row that is not met, and every part not built, is listed in `signoff/pending`, which CI
 prints.
@@ -101,6 +106,7 @@ Longer runs are make targets whose results are committed:
 | `make crossings` | the short benches at four crossings of the ranges, the supply-order, IREF-absent and IREF-late runs, and the stage currents at frozen codes from -20 to 85 C (about 30 minutes on 3 threads) | runs/crossings.txt |
 | `make datasheet-plots` | one rf run per corner and the chip run at typ, then the datasheet's plots | doc/img |
 | `make layout-pictures` | pictures of the drawn cells | doc/img |
+| `make merged` | Magic's extraction of every drawn cell with its fingers merged into the schematic's devices, which the whole design simulates | build/merged |
 | `make flow` | the calibration controller through the stock OpenROAD flow, as the flow bench runs it | build/flow |
 
 ## Layout of the repository
@@ -108,7 +114,7 @@ Longer runs are make targets whose results are committed:
 | Folder | Contents |
 | --- | --- |
 | xschem | leaf schematics, edited by hand in xschem; `make lvs-netlists` writes the drawn cells' LVS netlists without the wire-load estimates |
-| layout | one Magic script per drawn cell and their shared drawing procedures |
+| layout | one Magic script per drawn cell, their shared drawing procedures, and the finger merge of the extracted netlists |
 | runs | runs outside CI and their results |
 | doc | datasheet, design notes, design review and the plots |
 | tools | datasheet plots and table, layout pictures |
