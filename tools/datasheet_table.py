@@ -18,9 +18,9 @@ SOURCES = {
 }
 
 
-def rows(root):
+def rows(root, configuration=CONFIGURATION):
     specs = []
-    for name in CONFIGURATION:
+    for name in configuration:
         with open(root / name, "rb") as handle:
             specs += tomllib.load(handle).get("spec", [])
     return specs
@@ -96,7 +96,7 @@ def change(spec, now, before):
     return f"{delta:+.3g} ({where})"
 
 
-def table(root, values_path, run_name, before_path=None, before_name=None):
+def table(root, values_path, run_name, before_path=None, before_name=None, configuration=CONFIGURATION):
     spec_folder = values_path.parent
     values, samples = read_values(values_path)
     before = read_values(before_path) if before_path else None
@@ -104,7 +104,7 @@ def table(root, values_path, run_name, before_path=None, before_name=None):
     header = ["Row", "Limit", *CORNERS, "Mismatch", "From"] + ([f"Change from {before_name}"] if before else [])
     lines = []
     missing = []
-    for spec in rows(root):
+    for spec in rows(root, configuration):
         name = spec["name"]
         if name not in values and name not in samples:
             missing.append(name)
@@ -146,6 +146,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words that name the run, for the header")
     parser.add_argument("--before", type=Path, help="spec/values.csv of an earlier run, to compare with")
     parser.add_argument("--before-run", help="words that name the earlier run")
+    parser.add_argument("--config", nargs="+", default=CONFIGURATION,
+                        help="the configuration files whose rows are listed (default: the whole design's)")
     args = parser.parse_args(argv)
     for path in [args.values] + ([args.before] if args.before else []):
         if not path.is_file():
@@ -155,7 +157,7 @@ def main(argv=None):
         print("error: --before needs --before-run", file=sys.stderr)
         return 1
     root = Path(__file__).resolve().parents[1]
-    args.output.write_text(table(root, args.values, args.run, args.before, args.before_run))
+    args.output.write_text(table(root, args.values, args.run, args.before, args.before_run, args.config))
     return 0
 
 
