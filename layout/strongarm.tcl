@@ -14,9 +14,9 @@ foreach cell [list $pair $tail $latch_n $reset] {
 load strongarm
 
 # Every unit is 2 um wide (1 um for the resets), in a ring of its own, so every unit sees the
-# same surroundings and no row needs dummies at its ends. Each pattern is common-centroid along
-# its row, and the input pair's four rows alternate it, so INP and INN share their centroid in
-# both axes. The right half of every row is the left half mirrored with A and B exchanged, and
+# same surroundings and no row needs dummies at its ends. Each pattern of eight is
+# common-centroid along its row, and the input pair's four rows alternate it, so INP and INN
+# share their centroid in both axes. The right half of every row is the left half mirrored with A and B exchanged, and
 # those units are placed flipped, so the XP side is the mirror image of the XN side.
 # Units: A and B with gate, drain and source
 set pair_units {A {INP XN TAIL} B {INN XP TAIL}}
@@ -24,24 +24,32 @@ set latch_p_units {A {OUTP OUTN XN} B {OUTN OUTP XP}}
 set latch_n_units {A {OUTP OUTN VSS} B {OUTN OUTP VSS}}
 set pattern {A B B A B A A B}
 set pattern_swapped {B A A B A B B A}
+set checker {A B A B}
+set checker_swapped {B A B A}
 
 # rows top to bottom: cell, units, order, body tab net (or none), strap nets on the tracks below
 # and gate nets on the tracks above, in track order. Each strap group is mirrored about its
-# middle and closed by a quiet net (TAIL, VDD, VSS) on both ends, and the gate order alternates
-# from row to row, so that OUTP and OUTN, XP and XN, INP and INN couple alike to the rest. A
-# strap goes to the lower track of a net that has two.
+# middle and closed by a quiet net (TAIL, VDD, VSS) on both ends. Rows come in pairs where the
+# second is the first with every P and N net exchanged (gates, straps and units), so that OUTP
+# and OUTN, XP and XN, INP and INN couple alike to the rest. A strap goes to the lower track of
+# a net that has two.
+# The NMOS latch is split into two rows of four for this, which puts its A and B units on a
+# checkerboard. The extra VDD under the input pair gives the first latch row the same quiet
+# neighbour as the second, because a TAIL track there coupled to OUTP alone.
 set rows [list \
     [list $tail {L {CLKB TAIL VDD} R {CLKB TAIL VDD}} {L R} VDD {VDD TAIL} {CLKB}] \
     [list $pair $pair_units $pattern {} {TAIL XN XP TAIL} {INP INN}] \
-    [list $pair $pair_units $pattern_swapped {} {TAIL XN XP TAIL} {INN INP}] \
+    [list $pair $pair_units $pattern_swapped {} {TAIL XP XN TAIL} {INN INP}] \
     [list $pair $pair_units $pattern_swapped {} {TAIL XN XP TAIL} {INP INN}] \
-    [list $pair $pair_units $pattern {} {TAIL XN XP TAIL} {INN INP}] \
+    [list $pair $pair_units $pattern {} {TAIL XP XN TAIL VDD} {INN INP}] \
     [list $pair $latch_p_units $pattern {} {VDD XN OUTN OUTP XP VDD} {OUTP OUTN}] \
-    [list $pair $latch_p_units $pattern_swapped {} {VDD XN OUTN OUTP XP VDD} {OUTN OUTP}] \
-    [list $latch_n $latch_n_units $pattern VSS {VSS OUTN OUTP VSS} {OUTP OUTN}] \
+    [list $pair $latch_p_units $pattern_swapped {} {VDD XP OUTP OUTN XN VDD} {OUTN OUTP}] \
+    [list $latch_n $latch_n_units $checker VSS {VSS OUTN OUTP VSS} {OUTP OUTN}] \
+    [list $latch_n $latch_n_units $checker_swapped VSS {VSS OUTP OUTN VSS} {OUTN OUTP}] \
     [list $reset {X {CLKB XN VSS} O {CLKB OUTN VSS} P {CLKB OUTP VSS} Y {CLKB XP VSS}} {X O P Y} VSS \
-        {XN OUTN VSS OUTP XP} {CLKB}] \
+        {VSS XN OUTN VSS OUTP XP VSS} {CLKB}] \
 ]
+set reset_row 9
 
 # Risers on Metal5 beside the rows, from the axis outwards. TAIL, CLKB and VSS have one on
 # each side, so the two halves load them alike.
@@ -90,6 +98,16 @@ foreach row $rows y_row $centres {
     set count [llength $order]
     set sd [mos_sd $length($cell)]
     set gate [mos_gate $ring_y]
+
+    # Every strap runs on Metal3 down to the row's lowest strap track, past its own, so that each
+    # net crosses the same tracks whatever its place in the group.
+    set y_low 0
+    foreach unit $order {
+        foreach net [lrange [dict get $units $unit] 1 2] {
+            set y_low [expr {min($y_low, $strap_at($r,$net))}]
+        }
+    }
+
     set k 0
     foreach unit $order {
         set x [expr {(2 * $k - $count + 1) * $ring_x}]
@@ -102,8 +120,11 @@ foreach row $rows y_row $centres {
             set sign -1
         }
         gate_to $x $y_row $gate $gate_at($r,$net_g)
-        strap_to [expr {$x - $sign * $sd}] $y_row $strap_at($r,$net_d)
-        strap_to [expr {$x + $sign * $sd}] $y_row $strap_at($r,$net_s)
+        foreach {side net} [list -1 $net_d 1 $net_s] {
+            set x_strap [expr {$x + $side * $sign * $sd}]
+            strap_to $x_strap $y_row $strap_at($r,$net)
+            wire_y m3 $x_strap $strap_at($r,$net) $y_low
+        }
         incr k
     }
     if {$body ne ""} {
@@ -175,16 +196,20 @@ via_at 1 3 $x_q $y_pins
 rect m2 [expr {$x_q - 0.15}] [expr {$y_pins - 0.45}] [expr {$x_q + 0.15}] $y_pins
 pin QB m3 [expr {$x_qb - 0.15}] [expr {$y_qb - 0.15}] [expr {$x_qb + 0.15}] [expr {$y_qb + 0.15}]
 
-# OUTN and OUTP reach the NOR inputs on the two lowest tracks, drawn to the same length
+# OUTN and OUTP reach the NOR inputs from the reset row on Metal4 and up on Metal5. Both runs
+# are drawn to the far input and down to the lower track, so OUTN carries a dummy end on each.
 set x_outn [expr {$x_norq + 0.515}]
 set x_outp [expr {$x_norqb + 1.405}]
+set y_bottom $strap_at($reset_row,OUTP)
 foreach {net x} [list OUTN $x_outn OUTP $x_outp] {
-    set y_track $strap_at(8,$net)
-    via_at 1 4 $x $y_pins
-    rect m2 [expr {$x - 0.15}] [expr {$y_pins - 0.5}] [expr {$x + 0.15}] $y_pins
-    rect m3 [expr {$x - 0.15}] [expr {$y_pins - 0.5}] [expr {$x + 0.15}] $y_pins
-    wire_y m4 $x $y_pins $y_track
-    wire_x m4 $riser(L,OUTN) $x $y_track
+    set y_track $strap_at($reset_row,$net)
+    via_at 1 5 $x $y_pins
+    foreach layer {m2 m3 m4} {
+        rect $layer [expr {$x - 0.15}] [expr {$y_pins - 0.5}] [expr {$x + 0.15}] $y_pins
+    }
+    wire_y m5 $x $y_pins $y_bottom
+    via_at 4 5 $x $y_track
+    wire_x m4 $riser(L,OUTN) $x_outp $y_track
 }
 
 # tracks out to their risers, and each riser over the span of its net's tracks
