@@ -51,10 +51,12 @@ end
 foreach source vd1n0 vd1n1 vd1n2 vd1n3 vd2n0 vd2n1 vd2n2 vd2n3 vh1n vh2n
   alter $source dc = $high
 end
+* The sweep's maximum is taken by meas: vecmax here read a denormal from freed memory at two
+* corners once the cells were drawn, and meas gives the same figure where both work.
 dc iref 100u 0 -1u
 let vce = max(max(v(xlna.c2ps) - v(xlna.xstage2.xp), v(xlna.c2ns) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2ps), v(xlna.xstage2.xn) - v(xlna.e2ns)))
-let top = vecmax(vce)
-set iref_max = $&top
+meas dc iref_top max vce
+set iref_max = $&iref_top
 
 * VDDH up before VDD: every low-voltage node at 0, IREF absent and present
 alter vdd dc = 0
@@ -62,8 +64,9 @@ foreach source vd1n0 vd1n1 vd1n2 vd1n3 vd1n4 vh1n vd2n0 vd2n1 vd2n2 vd2n3 vd2n4 
   alter $source dc = 0
 end
 dc iref 100u 0 -50u
-let vce = vecmax(max(max(v(xlna.c2ps) - v(xlna.xstage2.xp), v(xlna.c2ns) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2ps), v(xlna.xstage2.xn) - v(xlna.e2ns))))
-set vdd_off_max = $&vce
+let vce = max(max(v(xlna.c2ps) - v(xlna.xstage2.xp), v(xlna.c2ns) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2ps), v(xlna.xstage2.xn) - v(xlna.e2ns)))
+meas dc vdd_off_top max vce
+set vdd_off_max = $&vdd_off_top
 
 echo "vce_codes_max_v = $codes_max"
 echo "vce_iref_max_v = $iref_max"
