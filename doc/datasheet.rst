@@ -473,6 +473,101 @@ after routing at the slow and the fast library, each loaded alone, with a 5 % de
 The setup figure is the 5 ns bound set on the spread of the enable's clear and of STBY's set. Register and output
 paths have more than 8 ns.
 
+Layout
+------
+
+Every analog cell is drawn in Magic by a short script of its own (layout/CELL.tcl) on shared drawing
+procedures, and CI builds its GDS from that script. The core configuration
+(``signoff run signoff/fogwend_core.toml``) runs DRC, LVS and a capacitance-only extraction on every
+cell and judges each block alone at every corner on its extraction. Every bench of the whole design
+then simulates the extracted cells. Magic gives each MOS finger an instance of its own, so the
+benches read its netlist with the parallel fingers merged back into as many multi-finger devices as
+the schematic has instances there (``make merged``). A merged device keeps its fingers' summed
+junction areas and draws its mismatch as the schematic's device does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Matching as drawn
+   * - lna_stage1
+     - 47 x 29
+     - Eight HBTs in one row as P N N P N P P N, so both sides share the row's centre, the
+       neutralization capacitors over the middle pair as mirror images, sixteen tail units in one
+       row under the pair
+   * - lna_stage2
+     - 102 x 51
+     - The same pattern for both cascode pairs, VCAS decoupling on its own pads
+   * - idac5
+     - 99 x 71
+     - 10 x 16 source fingers of 2 um by 4 um in a ring of dummies. The lower five rows are the
+       upper five turned by 180 degrees, so every bank is made of pairs symmetric about the
+       array's centre and a linear gradient moves every bank by the same fraction. Each column
+       holds six floor fingers and two of the MSB bank
+   * - bias_replica
+     - 178 x 109
+     - Diode units interdigitated with the output units in each mirror row (PMOS diode units at
+       slots 5, 16, 27 and 38 of 44, NMOS at 2 and 7 of 10), each cascode under its own unit, the
+       four replica HBTs in one row with four tail units on each side
+   * - iref_dist
+     - 116 x 44
+     - Ten rows of 25 fingers, diode and VREF copy in the order D C C D D C C D D C, and the VREF
+       string of five units drawn as the replica's tail units
+   * - cascode_bias
+     - 67 x 48
+     - The two switches on one ring and the two rppd under them, drawn alike, and the holders as
+       straight rhigh units in series
+   * - stby_shift
+     - 29 x 21
+     - None needed
+   * - cmp_mux
+     - 33 x 49
+     - The OUTN half is the mirror image of the OUTP half, with two dummy rppd under VREF where
+       the IN paths have theirs
+   * - strongarm
+     - 37 x 66
+     - 2 um units, each in its own ring, in rows of A B B A B A A B. The input pair's four rows
+       alternate the pattern, so INP and INN share their centroid in both axes, and the right half
+       mirrors the left. The NOR latch and the clock inverter sit off the axis on the right
+
+.. include:: datasheet_core_rows.rst
+
+The comparator's layout leaves it about 2 mV of offset at typ (strongarm_offset_drawn), against
+0.1 mV on its schematic. It comes from about 4 fF more on XP than on XN, which the wiring to the NOR
+latch on one side adds. At 0.3 V it moves a trimmed stage current by about 0.8 %, inside the trim
+error rows below.
+
+Placing the VREF string against the tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim brings each replica's tail voltage to VREF, so a stage's current rests on the ratio of its
+own tail rppd to the VREF string, with the replica's tail standing in for the stage's. The three
+sit in different cells: sixteen units under each stage's HBT row, eight beside each replica's HBT
+row, and the string of five at the lower right of iref_dist. They are the same 2 um by 4.4 um unit
+with the same heads and ring. At the top level iref_dist must be placed between the two
+bias_replica cells with its string on the line of their tail rows, every resistor body running the
+same way as drawn (current along y), and no tail row more than 200 um from the string, centre to
+centre. The RF stages should sit as close to that line as the floorplan allows.
+
+The model assumes that the units differ only at random, by the kit's sheet-resistance mismatch of
+1.5 % um, which is 0.51 % sigma for one unit. For a 16-unit stage tail against the 5-unit string
+that is 0.26 % sigma of their ratio (0.29 % for an 8-unit replica tail), and three sigma of it,
+0.78 %, is the resistor share of the model's trim error bound (model bench, figures
+rppd_unit_sigma_pct and rppd_ratio_sigma_pct). A gradient of sheet resistance between the string
+and a tail is not in the model. It moves that stage's trimmed current one for one, so 0.1 % of
+difference costs 0.1 % of current.
+
+.. image:: img/lna_stage1.png
+.. image:: img/lna_stage2.png
+.. image:: img/idac5.png
+.. image:: img/bias_replica.png
+.. image:: img/iref_dist.png
+.. image:: img/cascode_bias.png
+.. image:: img/strongarm.png
+.. image:: img/cmp_mux.png
+.. image:: img/stby_shift.png
+
 Every row at every corner
 -------------------------
 

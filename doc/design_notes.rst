@@ -1236,3 +1236,11 @@ Extents before placing
 Replica emitter resistor without its ring
    The rsil generator's guard ring puts its pSD within 0.31 um of the rsil's EXTBlock, which fails
    EXTB.c, so REMIT in bias_replica is drawn without the ring.
+
+Stress bench maximum from freed memory
+   In the first CI run with every cell drawn the stress bench printed 4.7e-310 V for the IREF
+   sweep's highest VCE at typ and fast_cold, which its row read as met. The deck took the
+   maximum with vecmax and a variable, the same pattern whose freed memory the deck already works
+   round after its operating points. The same deck with two print lines added read 1.330 V. The
+   maxima now come from meas, which gives 1.330 V at typ and 1.323 V at fast_cold (signoff sim,
+   extracted cells), as on the schematic cells before.
