@@ -50,7 +50,6 @@ clean:
 # runs outside CI; the results file is committed
 .PHONY: crossings
 crossings: all
-	signoff extract signoff/fogwend_core.toml $(DRAWN)
 	$(PYTHON) runs/crossings.py
 
 CORNERS := typ slow_cold slow_hot fast_cold fast_hot

@@ -24,7 +24,6 @@ CROSSINGS = {
     "fast_devices_slow_passives": dict(mos="ff", hbt="bcs", res="wcs", cap="wcs", temp=-20, vdd=1.26, vddh=2.625),
 }
 SHORT_BENCHES = ["strongarm", "strongarm_offset", "idac5", "window", "rf", "stress", "cmstab"]
-DRAWN = ["lna_stage1", "lna_stage2"]
 
 # chip bench variants: VDDH first with VDD and IREF 1 us later, IREF absent, IREF after EN
 CHIP_RUNS = [
@@ -172,11 +171,8 @@ def main():
                                     vddh=corner["params"]["vddh"]) for corner in limits["corner"]}
     WORK.mkdir(parents=True, exist_ok=True)
     spiceinit(WORK / "init")
-    # the drawn stages as extracted (signoff extract), the other leaves as schematics
-    netlists = []
-    for path in sorted((ROOT / "build" / "netlist").glob("*.spice")):
-        extracted = ROOT / "build" / "extracted" / path.name
-        netlists.append(extracted if path.stem in DRAWN else path)
+    # every leaf as its merged extraction (make merged), as the whole design's benches take it
+    netlists = [ROOT / "build" / "merged" / path.name for path in sorted((ROOT / "build" / "netlist").glob("*.spice"))]
     missing = [path for path in netlists if not path.is_file()]
     if not netlists or missing:
         sys.exit(f"crossings: netlists missing ({missing or 'build/netlist is empty'})")
@@ -190,7 +186,7 @@ def main():
         results = list(pool.map(lambda job: run(*job), jobs))
 
     table = rows()
-    out = ["# Written by runs/crossings.py (make crossings); the drawn stages extracted, the other leaves schematic.",
+    out = ["# Written by runs/crossings.py (make crossings); every leaf extracted, with its fingers merged (make merged).",
            "# Every figure the benches print, and the bound rows of signoff/fogwend.toml and the limits.",
            ""]
     failed = 0
