@@ -147,7 +147,7 @@ bracket the target, so that stage's current can be anywhere beyond the window's 
 should treat FAULT as a failed calibration, check IREF and the supplies, and pulse EN.
 
 If IREF arrives after EN, both comparator inputs sit near 0 V during the search and the codes are set
-by offset. In the one such run (IREF 500 ns after EN, typ) stage 1 trimmed to code 0, 25.1 % low, and
+by offset. In the one such run (IREF 500 ns after EN, typ) stage 1 trimmed to code 0, 25.0 % low, and
 FAULT rose with READY. The sequence above avoids this, and the listed run is kept in the pending
 list.
 
@@ -337,8 +337,8 @@ IREF absent (typ and fast_hot) both searches end at code 0 and FAULT rises with 
 IREF 500 ns late stage 1 ends at code 0 and FAULT rises as well (make crossings,
 runs/crossings.txt).
 
-With both codes frozen at the typical corner's 16 and 14, the stage currents move by -0.06 % and
-+0.11 % (input stage) and -0.35 % and +0.47 % (cascode stage) from 27 C to -20 C and to 85 C, at
+With both codes frozen at the typical corner's 16 and 14, the stage currents move by -0.05 % and
++0.10 % (input stage) and -0.34 % and +0.46 % (cascode stage) from 27 C to -20 C and to 85 C, at
 the typical process (make crossings). A trim at one temperature therefore holds over the range,
 and EN need only be pulsed again after a supply interruption or a fault.
 

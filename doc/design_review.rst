@@ -221,3 +221,40 @@ covers it and where it stands now.
      - The wake is read on the amplifier alone with no clock; the bias rows average over 100 ns.
      - row wake_time; bias rows of the chip bench.
      - Not changed. Gating the comparator's clock after READY is left open.
+   * - R20
+     - Magic gives every MOS finger its own instance, and finger by finger the chip bench ran three
+       times as long with only the bias cells drawn. Merging a whole group into one instance with
+       m would draw one length and width error for a mirror side.
+     - The whole design reads Magic's netlist with its fingers merged into as many multi-finger
+       devices as the schematic has instances (make merged).
+     - tests/test_merge_fingers.py; the idac5 bench on both netlists (design notes, "Extracted
+       fingers one by one").
+     - Headroom within 0.01 mV and settling within 0.07 ns of the finger-by-finger netlist at typ.
+   * - R21
+     - The drawn StrongARM had 7.4 mV of offset at typ, then 2.3 mV, from its wiring, and at the
+       fast corners this failed the comparator's 2.4 mV decision rows and pushed the model's trim
+       error past 6 % at fast_hot.
+     - Rows paired with P and N exchanged, the NMOS latch in two rows, every strap to its row's
+       lowest track and both latch outputs routed alike to the NOR inputs.
+     - rows strongarm_offset_drawn (core), strongarm and strongarm_offset (whole design).
+     - 0.4 mV at typ and at most about 1.3 mV at the fast corners (signoff sim), decision rows met.
+   * - R22
+     - Once the DAC is drawn, a slip in its schematic no longer reaches any simulation, so the MSB
+       fault went past the model row that caught it.
+     - The fault is caught by LVS of idac5 in the core configuration, with a new fault that wires
+       one B3 unit of the drawn array to B4.
+     - faults dac_msb_weight and idac5_unit_wrong_bank (core configuration).
+     - Both caught.
+   * - R23
+     - The stress bench read a denormal from freed memory for its IREF sweep's maximum at two
+       corners, which its row took as met.
+     - The maxima come from meas.
+     - rows cascode_vce_iref and cascode_vce_vdd_off.
+     - 1.323 to 1.341 V over the corners, listed as before.
+   * - R24
+     - The VREF string and the replica and stage tails sit in different cells, and the model
+       assumes only random mismatch between them.
+     - The datasheet gives their placement at the top level (one line, same orientation, within
+       200 um) and the resistor mismatch the model assumes (0.26 % sigma of the ratio).
+     - model bench figures rppd_unit_sigma_pct and rppd_ratio_sigma_pct.
+     - No top-level layout exists, so the placement is a rule for the integrator and not checked.
