@@ -44,6 +44,7 @@ foreach code 0 16 31
   let top = $codes_max + (vce - $codes_max) * (vce gt $codes_max)
   set codes_max = $&top
 end
+echo "vce_codes_max_v = $codes_max"
 
 * EN low again: code 16 with the half units off, IREF from 100 uA down to 0, since each point
 * starts from the last and the unbiased mirrors give the operating point search nothing to hold on to.
@@ -51,12 +52,12 @@ end
 foreach source vd1n0 vd1n1 vd1n2 vd1n3 vd2n0 vd2n1 vd2n2 vd2n3 vh1n vh2n
   alter $source dc = $high
 end
-* The sweep's maximum is taken by meas: vecmax here read a denormal from freed memory at two
-* corners once the cells were drawn, and meas gives the same figure where both work.
+* Each sweep's maximum is printed at once. A variable set from it read as a denormal by the end
+* of the deck at typ once the cells were drawn, which ngspice's freed memory explains (see above).
 dc iref 100u 0 -1u
 let vce = max(max(v(xlna.c2ps) - v(xlna.xstage2.xp), v(xlna.c2ns) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2ps), v(xlna.xstage2.xn) - v(xlna.e2ns)))
 meas dc iref_top max vce
-set iref_max = $&iref_top
+echo "vce_iref_max_v = $&iref_top"
 
 * VDDH up before VDD: every low-voltage node at 0, IREF absent and present
 alter vdd dc = 0
@@ -66,11 +67,7 @@ end
 dc iref 100u 0 -50u
 let vce = max(max(v(xlna.c2ps) - v(xlna.xstage2.xp), v(xlna.c2ns) - v(xlna.xstage2.xn)), max(v(xlna.xstage2.xp) - v(xlna.e2ps), v(xlna.xstage2.xn) - v(xlna.e2ns)))
 meas dc vdd_off_top max vce
-set vdd_off_max = $&vdd_off_top
-
-echo "vce_codes_max_v = $codes_max"
-echo "vce_iref_max_v = $iref_max"
-echo "vce_vdd_off_max_v = $vdd_off_max"
+echo "vce_vdd_off_max_v = $&vdd_off_top"
 
 * ngspice 45 can crash while it frees this circuit after the last alter, so leave before that
 quit 0

@@ -419,7 +419,7 @@ specification allows, and within 0.03 dB at codes 8 and 24 at typ. Its codes equ
 search's, and its noise figure equals the rf bench's within 0.01 dB. Its IIP3 is within 0.17 dB of
 the two-tone transient at typ (-11.8 dBm on transistors, P1dB -21.5 dBm), and misses the -15 dBm
 stretch row only at fast_cold, where the gain is highest. At the other corners (``make twotone``,
-runs/twotone.md) it holds 0.4 to 0.7 dB at the fast corners but reads 2.7 dB low at slow_hot and
+runs/twotone.md) it holds 0.5 to 0.8 dB at the fast corners but reads 2.9 dB low at slow_hot and
 1.1 dB high at slow_cold, which is listed. Every trim error bound is within 6 %. The comparator's
 offset sigma over the bench's 16 seeds is 1.1 to 2.2 mV over the corners.
 

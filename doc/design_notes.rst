@@ -1244,3 +1244,7 @@ Stress bench maximum from freed memory
    round after its operating points. The same deck with two print lines added read 1.330 V. The
    maxima now come from meas, which gives 1.330 V at typ and 1.323 V at fast_cold (signoff sim,
    extracted cells), as on the schematic cells before.
+   In the next CI run the typ figure read 4.7e-310 V again, although the same run's meas line
+   printed 1.330 V. The variable set from it was what went bad before the deck's last line, so
+   every figure is now printed as soon as it is taken (signoff sim at the five corners: 1.323 to
+   1.341 V, equal to the meas lines).

@@ -2,26 +2,26 @@
 
 | corner | iip3_dbm | model_iip3_dbm | iip3_error_db | iip3_lower_dbm | iip3_upper_dbm | p1db_dbm | gain_db | transistor_code1 | transistor_code2 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ | -11.8013 | -11.5935 | 0.207827 | -11.2286 | -11.8013 | -21.2134 | 23.7014 | 16 | 15 |
-| slow_cold | -9.61066 | -8.51834 | 1.09232 | -8.47903 | -9.61066 | -19.5419 | 22.1004 | 17 | 16 |
-| slow_hot | -11.1676 | -13.8889 | 2.72127 | -11.1676 | -10.7633 | -14.9538 | 16.0972 | 17 | 16 |
-| fast_cold | -18.7951 | -18.0698 | 0.725299 | -18.7951 | -18.7765 | -27.127 | 30.2067 | 16 | 14 |
-| fast_hot | -13.0774 | -13.5111 | 0.433673 | -12.7561 | -13.0774 | -22.6759 | 24.7325 | 16 | 13 |
+| typ | -11.7563 | -11.7571 | 0.000779231 | -11.3712 | -11.7563 | -21.3439 | 23.6915 | 16 | 15 |
+| slow_cold | -9.62861 | -8.50225 | 1.12635 | -8.47255 | -9.62861 | -19.5913 | 22.1033 | 17 | 16 |
+| slow_hot | -11.1297 | -14.0146 | 2.88489 | -11.1297 | -10.7547 | -14.9821 | 16.0961 | 17 | 16 |
+| fast_cold | -18.8536 | -18.0972 | 0.756412 | -18.6814 | -18.8536 | -27.2516 | 30.2064 | 16 | 14 |
+| fast_hot | -13.2147 | -13.6786 | 0.463937 | -12.8252 | -13.2147 | -22.8139 | 24.7368 | 16 | 13 |
 
 Rows judged at each corner:
 
-    row model_iip3_agreement, met on the schematic: 0.207827 dB (at most 1) at typ (from the CI run on a clean clone of commit 0c8ebdb)
-    row model_iip3_agreement, missed on the schematic: 1.09232 dB (at most 1) at slow_cold
-    row twotone_iip3, measured on the schematic: -9.61066 dBm (no limit) at slow_cold
-    row twotone_p1db, measured on the schematic: -19.5419 dBm (no limit) at slow_cold
-    row model_iip3_agreement, missed on the schematic: 2.72127 dB (at most 1) at slow_hot
-    row twotone_iip3, measured on the schematic: -11.1676 dBm (no limit) at slow_hot
-    row twotone_p1db, measured on the schematic: -14.9538 dBm (no limit) at slow_hot
-    row model_iip3_agreement, met on the schematic: 0.725299 dB (at most 1) at fast_cold
-    row twotone_iip3, measured on the schematic: -18.7951 dBm (no limit) at fast_cold
-    row twotone_p1db, measured on the schematic: -27.127 dBm (no limit) at fast_cold
-    row model_iip3_agreement, met on the schematic: 0.433673 dB (at most 1) at fast_hot
-    row twotone_iip3, measured on the schematic: -13.0774 dBm (no limit) at fast_hot
-    row twotone_p1db, measured on the schematic: -22.6759 dBm (no limit) at fast_hot
-
-The typ row and its judged row come from the twotone bench of the CI run on a clean clone of commit 0c8ebdb, copied into the make target's folder; the other corners are make twotone on the same design.
+    row model_iip3_agreement, met: 0.000779231 dB (at most 1) at typ
+    row twotone_iip3, measured: -11.7563 dBm (no limit) at typ
+    row twotone_p1db, measured: -21.3439 dBm (no limit) at typ
+    row model_iip3_agreement, missed: 1.12635 dB (at most 1) at slow_cold
+    row twotone_iip3, measured: -9.62861 dBm (no limit) at slow_cold
+    row twotone_p1db, measured: -19.5913 dBm (no limit) at slow_cold
+    row model_iip3_agreement, missed: 2.88489 dB (at most 1) at slow_hot
+    row twotone_iip3, measured: -11.1297 dBm (no limit) at slow_hot
+    row twotone_p1db, measured: -14.9821 dBm (no limit) at slow_hot
+    row model_iip3_agreement, met: 0.756412 dB (at most 1) at fast_cold
+    row twotone_iip3, measured: -18.8536 dBm (no limit) at fast_cold
+    row twotone_p1db, measured: -27.2516 dBm (no limit) at fast_cold
+    row model_iip3_agreement, met: 0.463937 dB (at most 1) at fast_hot
+    row twotone_iip3, measured: -13.2147 dBm (no limit) at fast_hot
+    row twotone_p1db, measured: -22.8139 dBm (no limit) at fast_hot
