@@ -175,52 +175,52 @@ an 83.5 GHz tone 200 ns after the wake, so its gain and bias rows are taken afte
      - 24.4 dB
      - 17.1 dB (slow_hot)
      - at least 14 dB
-     - rf, extracted stages
+     - rf, extracted cells
    * - Gain in the whole-circuit transient at 83.5 GHz, after a standby cycle
-     - 24.3 dB
+     - 24.2 dB
      - 16.9 dB (slow_hot)
      - at least 14 dB
-     - chip, extracted stages
+     - chip, extracted cells
    * - Noise figure, 81 to 86 GHz
      - 4.75 dB
      - 6.55 dB (slow_hot)
      - at most 7.5 dB (stretch 6 dB)
-     - rf, extracted stages
+     - rf, extracted cells
    * - S11, 81 to 86 GHz
      - -13.9 dB
      - -11.5 dB (fast_hot)
      - at most -8 dB
-     - rf, extracted stages
+     - rf, extracted cells
    * - S22, 81 to 86 GHz
      - -17.4 dB
      - -11.8 dB (fast_cold)
      - stretch, at most -6 dB
-     - rf, extracted stages
+     - rf, extracted cells
    * - Rollett k and determinant, 1 to 200 GHz, codes 0 and 31
      - 88, 0.97
      - 64 (slow_cold), 0.98
      - above 1, below 1
-     - rf, extracted stages
+     - rf, extracted cells
    * - Supply power after READY
-     - 53.1 mW
+     - 52.8 mW
      -
      - at most 62 mW (typ)
-     - chip, extracted stages
+     - chip, extracted cells
    * - READY after EN
      - 24 cycles
      - 24 cycles
      - at most 40
-     - chip, extracted stages
+     - chip, extracted cells
    * - Supply power in standby
-     - 0.74 mW
-     - 0.90 mW (fast_hot)
+     - 0.75 mW
+     - 0.91 mW (fast_hot)
      - at most 1 mW (typ)
-     - chip, extracted stages
+     - chip, extracted cells
    * - IIP3 at 83.5 GHz
      - -11.7 dBm
      - -18.1 dBm (fast_cold)
      - stretch, at least -15 dBm
-     - model (two-tone transient at typ: -11.8 dBm, P1dB -21.5 dBm)
+     - model (two-tone transient at typ: -11.8 dBm, P1dB -21.3 dBm)
 
 .. image:: img/rf_s21.png
 .. image:: img/rf_s11.png
@@ -244,17 +244,24 @@ Bias calibration
 
 .. image:: img/cal_transient.png
 
-At typ the search sets code1 to 16 and code2 to 14, and each stage settles within 0.3 % of 8 mA.
-Over the five corners the trimmed error is at most 1.21 % for the input stage and 0.70 % for the
-cascode stage (both slow_hot), against 6 %, and in 16 mismatch samples at typ at most 1.10 % and
-2.37 %. These are taken after a standby cycle. Before the trim (code 16 with the half unit) the
-error reaches 2.3 % and 5.0 % at the corners and 7.2 % in the mismatch run. The trim window spans about -27 % to +23 % (input stage) and
--25 % to +28 % (cascode stage) of the stage current from code 0 to 31. The DAC output settles with
-a time constant of at most 5.5 ns, well inside the 50 ns that each bit is given, and its PMOS
-sources keep at least 80 mV of headroom at code 31. The replica's emitters see an rsil resistor
-and its bases two units of the stage's base feed, so that replica and stage carry the same drops
-at DC. Before that change the trimmed current sat 2.6 % low at typ and 3.9 % low at slow_hot in the
-model (model bench, entry "Replica against the stages at DC" of the design notes).
+At typ the search sets code1 to 15 and code2 to 14, and the stages settle within 1.6 % and 0.2 %
+of 8 mA. Over the five corners the trimmed error is at most 2.18 % for the input stage and 1.45 %
+for the cascode stage (both fast_cold), against 6 %, and in 16 mismatch samples at typ at most
+2.50 % and 3.69 %. These are taken after a standby cycle. Before the trim (code 16 with the half
+unit) the error reaches 2.2 % and 5.0 % at the corners and 6.5 % in the mismatch run. The trim
+window spans about -27 % to +23 % (input stage) and -25 % to +27 % (cascode stage) of the stage
+current from code 0 to 31. The DAC output settles with a time constant of at most 4.9 ns, well
+inside the 50 ns that each bit is given, and its PMOS sources keep at least 86 mV of headroom at
+code 31. The replica's emitters see an rsil resistor and its bases two units of the stage's base
+feed, so that replica and stage carry the same drops at DC. Before that change the trimmed current
+sat 2.6 % low at typ and 3.9 % low at slow_hot in the model (model bench, entry "Replica against
+the stages at DC" of the design notes).
+
+With every cell drawn the input stage trims to code 15 at typ instead of 16 and sits 1.6 % from
+8 mA, about one DAC step (1.55 %), where it sat at 0.02 % with the calibration cells as schematics.
+It did the same with only the three bias cells drawn and the comparator still a schematic
+(signoff sim), so the extracted replica and reference move the balance point. The model's bound on
+the trimmed error at typ is 4.1 %.
 
 The rows judge each stage's summed collector current, which sets gain and noise. Within a stage one
 HBT instance can carry up to about a quarter more or less than the stage's mean in mismatch, from
@@ -289,18 +296,18 @@ costs a full search. EN low still clears everything.
      - Limit
      - From
    * - Supply power in standby, VDD and VDDH
-     - 0.74 mW
-     - 0.64 to 0.90 mW
+     - 0.75 mW
+     - 0.65 to 0.91 mW
      - at most 1 mW (typ)
      - chip
    * - Wake: STBY falling to both stage currents within 1 %
-     - 52 ns
-     - 39 to 73 ns
+     - 38 ns
+     - 29 to 56 ns
      - at most 100 ns
      - standby bench, code 16
    * - Gain 100 ns after the wake against before standby
-     - 0.01 dB
-     - at most 0.03 dB
+     - 0.001 dB
+     - at most 0.007 dB
      - at most 0.5 dB
      - standby bench, code 16
    * - Code bits changed by a standby cycle
@@ -319,18 +326,19 @@ costs a full search. EN low still clears everything.
      - low
      - chip
 
-The figures come from the CI run on a clean clone of commit b34feb1, with the drawn stages
-extracted. The standby bench runs the amplifier alone at code 16 with the half units, with no
+The figures come from the CI run named in the table at the end, with every cell extracted. The
+standby bench runs the amplifier alone at code 16 with the half units, with no
 clock, and takes a tone before standby, in standby and 100 ns after the wake. The wake is read
 there because the comparator keeps its clock in the chip bench, and its kick puts about 0.3 % of
-ripple on the stage currents at every edge. The stage currents come back with about 5 %
-overshoot at 25 ns and then settle, more slowly at the slow corners.
+ripple on the stage currents at every edge. The stage currents come back with about 3 %
+overshoot at 20 ns and then settle, more slowly at the slow corners (3.7 % at 28 ns at
+slow_hot).
 
 On entry the stage current dies in about 10 ns and on wake it returns in about 3 ns, while the
 cascode bases follow VB2 through CCOMP. Through these edges the common-base device stays at or
-below 1.26 V. The common-emitter device reaches 1.31 V at typ and up to 1.43 V at fast_hot for
+below 1.26 V. The common-emitter device reaches 1.36 V at typ and up to 1.50 V at fast_hot for
 about 2 ns while stage 2 carries 1 to 3 mA (listed below). In standby itself, with no current,
-the two devices sit at 1.13 to 1.37 V and 1.10 to 1.44 V.
+the two devices sit at 1.12 to 1.38 V and 1.10 to 1.43 V.
 
 FAULT stays low at every corner and in every mismatch sample of the chip bench. In the runs with
 IREF absent (typ and fast_hot) both searches end at code 0 and FAULT rises with READY, and with
@@ -383,21 +391,21 @@ at 83.5 GHz, at the trimmed codes and at codes 8 and 24.
      - 24.37 dB
      - 0.02 dB
      - 4.75 dB
-     - -11.6 dBm
-     - 4.2 %, 4.4 %
+     - -11.8 dBm
+     - 4.1 %, 4.5 %
    * - slow_cold
      - 22.98 dB
      - 22.96 dB
      - 0.02 dB
      - 4.38 dB
      - -8.5 dBm
-     - 4.5 %, 4.0 %
+     - 4.4 %, 4.0 %
    * - slow_hot
      - 17.11 dB
      - 17.08 dB
      - 0.03 dB
      - 6.55 dB
-     - -13.9 dBm
+     - -14.0 dBm
      - 5.1 %, 4.9 %
    * - fast_cold
      - 30.64 dB
@@ -405,29 +413,30 @@ at 83.5 GHz, at the trimmed codes and at codes 8 and 24.
      - 0.02 dB
      - 3.63 dB
      - -18.1 dBm
-     - 4.9 %, 5.5 %
+     - 5.0 %, 5.6 %
    * - fast_hot
      - 25.19 dB
      - 25.17 dB
      - 0.02 dB
      - 5.43 dB
-     - -13.5 dBm
-     - 5.1 %, 5.7 %
+     - -13.7 dBm
+     - 5.2 %, 5.7 %
 
 The model agrees with the transistors within 0.03 dB at every corner, against the 1 dB that the
 specification allows, and within 0.03 dB at codes 8 and 24 at typ. Its codes equal the transistor
-search's, and its noise figure equals the rf bench's within 0.01 dB. Its IIP3 is within 0.17 dB of
-the two-tone transient at typ (-11.8 dBm on transistors, P1dB -21.5 dBm), and misses the -15 dBm
+search's, and its noise figure equals the rf bench's within 0.01 dB. Its IIP3 is within 0.01 dB of
+the two-tone transient at typ (-11.8 dBm on transistors, P1dB -21.3 dBm), and misses the -15 dBm
 stretch row only at fast_cold, where the gain is highest. At the other corners (``make twotone``,
 runs/twotone.md) it holds 0.5 to 0.8 dB at the fast corners but reads 2.9 dB low at slow_hot and
 1.1 dB high at slow_cold, which is listed. Every trim error bound is within 6 %. The comparator's
-offset sigma over the bench's 16 seeds is 1.1 to 2.2 mV over the corners.
+offset sigma over the bench's 16 seeds is 1.1 to 2.1 mV over the corners.
 
 ``make records`` runs the model over the whole code range, IIP3 against frequency and the trim error
 over 200 mismatch samples at each corner, and at typ sets the model's spread beside 64 mismatch
-samples of the transistor trim (runs/records.md). The transistors give a sigma of 1.05 % and
-1.27 % and a worst sample of 2.67 % and 3.88 % (input and cascode stage), the model 1.15 % and
-0.79 %.
+samples of the transistor trim (runs/records.md). Those records were made at commit f5b0b25, before
+the calibration cells were drawn, and have not been run again on the extracted cells. There the
+transistors gave a sigma of 1.05 % and 1.27 % and a worst sample of 2.67 % and 3.88 % (input and
+cascode stage), the model 1.15 % and 0.79 %.
 
 Calibration logic
 -----------------

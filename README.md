@@ -34,19 +34,19 @@ STBY -> DAC bit gates, idac5 dump, bias_replica holds, stby_shift -> cascode_bia
 
 The datasheet (doc/datasheet.rst) gives the pins, supplies, start-up sequence and every row of the
 specification at every corner, with the run that made each figure. In short, from the CI run on a
-clean clone of commit b34feb1 (`signoff run signoff/fogwend.toml`):
+clean clone of commit f040fe9 (`signoff run signoff/fogwend.toml`, every cell extracted):
 
 | Figure | typ | Worst corner | Limit |
 | --- | --- | --- | --- |
-| Gain at 83.5 GHz (rf bench, extracted stages) | 24.4 dB | 17.1 dB (slow_hot) | at least 14 dB |
+| Gain at 83.5 GHz (rf bench) | 24.4 dB | 17.1 dB (slow_hot) | at least 14 dB |
 | Noise figure, 81 to 86 GHz | 4.75 dB | 6.55 dB (slow_hot) | at most 7.5 dB |
 | S11, 81 to 86 GHz | -13.9 dB | -11.5 dB (fast_hot) | at most -8 dB |
-| Supply power after READY | 53.1 mW | | at most 62 mW |
-| Stage current error after trim and a standby cycle (chip bench) | 0.02 %, 0.20 % | 1.21 % (stage 1, slow_hot); 2.37 % in 16 mismatch samples | at most 6 % |
-| Standby power, wake to 1 % | 0.74 mW, 52 ns | 0.90 mW (fast_hot), 73 ns (slow_hot) | at most 1 mW (typ), 100 ns |
-| Trim error bound from the model | 4.2 %, 4.4 % | 5.7 % (stage 2, fast_hot) | at most 6 % |
+| Supply power after READY | 52.8 mW | | at most 62 mW |
+| Stage current error after trim and a standby cycle (chip bench) | 1.57 %, 0.19 % | 2.18 % (stage 1, fast_cold); 3.69 % in 16 mismatch samples | at most 6 % |
+| Standby power, wake to 1 % | 0.75 mW, 38 ns | 0.91 mW (fast_hot), 56 ns (slow_hot) | at most 1 mW (typ), 100 ns |
+| Trim error bound from the model | 4.1 %, 4.5 % | 5.7 % (stage 2, fast_hot) | at most 6 % |
 | Model gain against the transistors at 83.5 GHz | 0.02 dB | 0.03 dB (slow_hot) | at most 1 dB |
-| Model IIP3 against the two-tone transient | 0.17 dB | | at most 1 dB (typ) |
+| Model IIP3 against the two-tone transient | 0.001 dB | | at most 1 dB (typ) |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | | 0 |
 | Stock flow: route violations, worst slack (5 % derate) | 0, 0.10 ns (hold, fast library) | | 0, at least 0 |
 
@@ -54,7 +54,7 @@ The gain and noise figure moved from the first release because the windings had 
 1.5 times their stated Q, without a temperature coefficient, and without the stage buses; the
 design notes and the design review (R10 to R14) give the steps. Unmet and listed: the stage-2 VCE
 with no stage current (1.34 V against 1.3 V, a bound of the supply split), the common-emitter VCE
-for about 2 ns of each wake from standby (up to 1.43 V at 1 to 3 mA), the IIP3 and 6 dB
+for about 2 ns of each wake from standby (up to 1.50 V at 1 to 3 mA), the IIP3 and 6 dB
 noise-figure stretch rows, the model's IIP3 at the slow corners outside CI, and the IREF-late run,
 which FAULT now flags.
 
