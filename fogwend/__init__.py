@@ -80,3 +80,22 @@ def read_wrdata(path, header=None, least=2):
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise MeasurementError(f"{path}: the scale is not increasing")
     return fields, rows
+
+
+def netlist_source(cells_text):
+    """What a signoff run simulated, from the comment that heads each cell of its cells.spice:
+    "extracted cells" when every project cell was extracted (by Magic or from the project's own
+    netlist), "extracted stages" when only the two RF stages were, "schematic" when none was."""
+    headers = re.findall(r"(?m)^\* (\w+)(, extracted by (?:Magic|the project))?$", cells_text)
+    cells = {name for name, _ in headers if not name.startswith("sg13g2_")}
+    extracted = {name for name, mark in headers if mark}
+    stages = {"lna_stage1", "lna_stage2"}
+    if len(extracted & stages) == 1:
+        raise MeasurementError("one stage extracted and the other not")
+    if not extracted:
+        return "schematic"
+    if extracted >= cells:
+        return "extracted cells"
+    if extracted == stages:
+        return "extracted stages"
+    return "extracted " + ", ".join(sorted(extracted))

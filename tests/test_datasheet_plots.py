@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from fogwend import MeasurementError, netlist_source
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
@@ -89,3 +91,20 @@ def test_bad_run_fails_before_any_plot(tmp_path, damage, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert not output.exists()
+
+
+@pytest.mark.parametrize("text, words", [
+    ("* lna_stage1, extracted by Magic\n* lna_stage2, extracted by Magic\n* idac5\n", "extracted stages"),
+    ("* lna_stage1, extracted by the project\n* lna_stage2, extracted by the project\n"
+     "* idac5, extracted by the project\n* sg13g2_inv_1\n", "extracted cells"),
+    ("* lna_stage1\n* lna_stage2\n* sg13g2_inv_1\n", "schematic"),
+    ("* lna_stage1, extracted by Magic\n* lna_stage2, extracted by Magic\n* idac5, extracted by Magic\n"
+     "* strongarm\n", "extracted idac5, lna_stage1, lna_stage2"),
+])
+def test_netlist_source_names_what_was_extracted(text, words):
+    assert netlist_source(text) == words
+
+
+def test_netlist_source_refuses_one_stage():
+    with pytest.raises(MeasurementError, match="one stage extracted"):
+        netlist_source("* lna_stage1, extracted by the project\n* lna_stage2\n")

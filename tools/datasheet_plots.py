@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from fogwend import MeasurementError, in_band, read_wrdata  # noqa: E402
+from fogwend import MeasurementError, in_band, netlist_source, read_wrdata  # noqa: E402
 from fogwend.noise_figure import F_FLOOR, noise_factor, read_inoise  # noqa: E402
 from fogwend.touchstone import read_network  # noqa: E402
 
@@ -76,17 +76,13 @@ def find_run(folders, bench, corner):
 
 
 def netlist_words(run):
-    # signoff heads each cell of the run's netlist with a comment that says where it came from
     path = run / "cells.spice"
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-    text = path.read_text()
-    extracted = [f"* {cell}, extracted by Magic" in text for cell in ("lna_stage1", "lna_stage2")]
-    if all(extracted):
-        return "extracted stages"
-    if not any(extracted):
-        return "schematic stages"
-    raise MeasurementError(f"{path}: one stage extracted and the other not")
+    try:
+        return netlist_source(path.read_text())
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
 
 
 def caption(source, bench, corner, runs):

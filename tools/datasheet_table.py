@@ -2,11 +2,14 @@
 
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from fogwend import netlist_source  # noqa: E402
 
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
 CONFIGURATION = ["signoff/fogwend.limits.toml", "signoff/fogwend.toml"]
@@ -38,24 +41,11 @@ def limit(spec):
 
 
 def netlist(spec_folder, bench):
-    """What a bench simulated, read from its typ run's cells: the drawn cells that it took as their
-    extraction, or the schematic."""
+    """What a bench simulated, read from its typ run's cells."""
     if bench in SOURCES:
         return SOURCES[bench]
     runs = sorted((spec_folder / bench).glob("typ*/cells.spice"))
-    if not runs:
-        return "schematic"
-    headers = re.findall(r"(?m)^\* (\w+)(, extracted by Magic)?$", runs[0].read_text())
-    cells = {name for name, _ in headers if not name.startswith("sg13g2_")}
-    extracted = {name for name, mark in headers if mark}
-    if not extracted:
-        drawn = "schematic"
-    elif extracted >= cells:
-        drawn = "extracted cells"
-    elif extracted == {"lna_stage1", "lna_stage2"}:
-        drawn = "extracted stages"
-    else:
-        drawn = "extracted " + ", ".join(sorted(extracted))
+    drawn = netlist_source(runs[0].read_text()) if runs else "schematic"
     return f"model, {drawn}" if bench == "model" else drawn
 
 
