@@ -542,10 +542,10 @@ junction areas and draws its mismatch as the schematic's device does.
 
 .. include:: datasheet_core_rows.rst
 
-The comparator's layout leaves it about 2 mV of offset at typ (strongarm_offset_drawn), against
-0.1 mV on its schematic. It comes from about 4 fF more on XP than on XN, which the wiring to the NOR
-latch on one side adds. At 0.3 V it moves a trimmed stage current by about 0.8 %, inside the trim
-error rows below.
+The comparator's layout leaves it 0.39 mV of offset at typ and at most 1.25 mV (fast_cold) behind
+the drawn mux (strongarm_offset_drawn), against 0.08 to 0.47 mV on its schematic. At 0.3 V, 1.25 mV
+moves a trimmed stage current by 0.4 %, and the model's trim error bound carries the measured
+offset at each corner.
 
 Placing the VREF string against the tails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

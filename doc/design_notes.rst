@@ -1211,10 +1211,22 @@ Comparator offset from the drawn wiring
    the schematic (strongarm_offset bench, signoff sim). The strap tracks of the pair and latch rows
    put XN and XP, and OUTN and OUTP, beside different neighbours. Mirroring each strap group about
    its middle and closing it with a quiet net (TAIL, VDD or VSS) on both ends took it to 2.3 mV.
-   What is left is a capacitance difference of about 4 fF on XP against XN (87.6 and 83.8 fF) and
-   of 3 fF on OUTP against OUTN, most likely from the wiring to the NOR latch and the clock
-   inverter, which sit on one side. The block row and the whole-design offset rows are met (limit
-   9 mV), and at 0.3 V the 2.3 mV moves a trimmed stage current by about 0.8 %.
+   That left about 4 fF more on XP than on XN (87.6 and 83.8 fF) and 3 fF more on OUTP than on
+   OUTN, and the first CI run with every cell drawn failed the comparator's +2.4 mV decision rows
+   at fast_cold and fast_hot (3.1 and 2.7 mV of offset there) and the model's trim error bound
+   at fast_hot (6.13 %, with the offset in its systematic part). Three more attempts followed, on
+   the strongarm_offset bench at typ:
+
+   1. Every row paired with a copy that has P and N exchanged, the NMOS latch split into two
+      such rows, every strap run to its row's lowest track, a VDD track closing the last input
+      row, and OUTN given the same route to its NOR input as OUTP, which had been 4 um longer:
+      0.39 mV, with XP and XN within 0.3 fF and OUTP and OUTN within 0.6 fF.
+   2. Each side's risers also spanning its partner's tracks: XP and XN equal, 0.47 mV.
+   3. As 2, with a free track between one row's straps and the next row's gates: 0.63 mV.
+
+   The first is kept. It gives 0.08 to 1.25 mV over the corners (CI run of f040fe9), and the
+   decision rows and the trim error bound are met again (5.7 % at fast_hot). What is left at the
+   fast corners is not explained by the nets' total capacitance.
 
 Comparator noise split lost with the drawn cells
    The comparator noise bench split its estimate into the input pair, the latch and the mux

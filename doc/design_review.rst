@@ -237,7 +237,7 @@ covers it and where it stands now.
      - Rows paired with P and N exchanged, the NMOS latch in two rows, every strap to its row's
        lowest track and both latch outputs routed alike to the NOR inputs.
      - rows strongarm_offset_drawn (core), strongarm and strongarm_offset (whole design).
-     - 0.4 mV at typ and at most about 1.3 mV at the fast corners (signoff sim), decision rows met.
+     - 0.39 mV at typ and at most 1.25 mV (fast_cold), decision rows met (CI run of f040fe9).
    * - R22
      - Once the DAC is drawn, a slip in its schematic no longer reaches any simulation, so the MSB
        fault went past the model row that caught it.

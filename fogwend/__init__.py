@@ -90,7 +90,7 @@ def netlist_source(cells_text):
     cells = {name for name, _ in headers if not name.startswith("sg13g2_")}
     extracted = {name for name, mark in headers if mark}
     stages = {"lna_stage1", "lna_stage2"}
-    if len(extracted & stages) == 1:
+    if stages <= cells and len(extracted & stages) == 1:
         raise MeasurementError("one stage extracted and the other not")
     if not extracted:
         return "schematic"

@@ -1,6 +1,7 @@
 """Datasheet plots of the rf and chip benches from sign-off run folders."""
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -79,8 +80,12 @@ def netlist_words(run):
     path = run / "cells.spice"
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
+    text = path.read_text()
+    # the rf and chip runs hold both stages, so a lone one is a broken run
+    if len(set(re.findall(r"(?m)^\* (lna_stage[12])\b", text))) == 1:
+        raise MeasurementError(f"{path}: one stage extracted and the other not")
     try:
-        return netlist_source(path.read_text())
+        return netlist_source(text)
     except MeasurementError as error:
         raise MeasurementError(f"{path}: {error}") from None
 
