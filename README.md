@@ -55,8 +55,9 @@ The gain and noise figure moved from the first release because the windings had 
 design notes and the design review (R10 to R14) give the steps. Unmet and listed: the stage-2 VCE
 with no stage current (1.34 V against 1.3 V, a bound of the supply split), the common-emitter VCE
 for about 2 ns of each wake from standby (up to 1.50 V at 1 to 3 mA), the IIP3 and 6 dB
-noise-figure stretch rows, the model's IIP3 at the slow corners outside CI, and the IREF-late run,
-which FAULT now flags.
+noise-figure stretch rows, the model's IIP3 at the slow corners outside CI, the IREF-late run,
+which FAULT now flags, the model records, which were made before the calibration cells were
+drawn, and CI's time.
 
 Every analog leaf is drawn in Magic and every bench simulates its C-only extraction: the two RF
 stages, the replica bias cells, the DAC, the IREF distribution, the cascode divider, the level
@@ -93,9 +94,10 @@ Run the tests (the measurement scripts, the model and the calibration logic):
 CI runs `.ci/run` from a clone in a lowercase path (ngspice lowercases the path of the logic's
 Icarus image), which builds everything, runs `make test` and then `signoff run` on
 signoff/fogwend.toml and signoff/fogwend_core.toml. On a clean clone with 8 cores and nothing else
-running, the last whole run took 1824 s (commit 676de82), 24 s over the 30-minute aim. Most of it is
-the chip bench at five corners and in 16 mismatch samples at typ (about 4 minutes each, the standby
-cycle included), the model bench, and the planted DAC fault, which runs the model bench again.
+running, the runs of 31c5d37 and f040fe9 took 2304 s and 1986 s, over the 30-minute aim (listed). Most of it is the chip
+bench at five corners and in 16 mismatch samples at typ, about 6 to 7 minutes each on the extracted
+cells against 4 on their schematics, then the model and standby benches. The planted DAC faults are
+caught by LVS in seconds.
 
 Longer runs are make targets whose results are committed:
 
