@@ -86,8 +86,9 @@ def merge(lines, units):
             for side in SIDES:
                 if any(side in parameters for _, _, parameters in chunk):
                     fields.append(f"{side}={sum(value(parameters.get(side, '0')) for _, _, parameters in chunk):.9g}")
-            for key, text_value in shape:
-                fields.append(f"w={len(chunk) * value(text_value):.9g}" if key == "w" else f"{key}={text_value}")
+            for parameter, text_value in shape:
+                fields.append(f"w={len(chunk) * value(text_value):.9g}" if parameter == "w"
+                              else f"{parameter}={text_value}")
             fields.append(f"ng={len(chunk)}")
             text.append(" ".join(fields))
     return text
