@@ -535,10 +535,11 @@ junction areas and draws its mismatch as the schematic's device does.
      - The OUTN half is the mirror image of the OUTP half, with two dummy rppd under VREF where
        the IN paths have theirs
    * - strongarm
-     - 37 x 66
-     - 2 um units, each in its own ring, in rows of A B B A B A A B. The input pair's four rows
-       alternate the pattern, so INP and INN share their centroid in both axes, and the right half
-       mirrors the left. The NOR latch and the clock inverter sit off the axis on the right
+     - 37 x 75
+     - 2 um units, each in its own ring, in rows of A B B A B A A B. Every row has a twin with P
+       and N exchanged, so INP and INN share their centroid in both axes, and the right half
+       mirrors the left. The NMOS latch is two such rows. The NOR latch and the clock inverter sit
+       off the axis on the right, and both latch outputs reach them by routes of equal length
 
 .. include:: datasheet_core_rows.rst
 
