@@ -633,8 +633,10 @@ What was not simulated
   in the sensed rppd.
 - The coils and transformers are lumped models: inductance, a series loss that gives their Q at
   83.5 GHz and drops only its skin-effect share (about a fifth for TopMetal2) at DC, and shunt
-  capacitance. The extraction of the drawn stages is capacitance only, so every stage bus and the
-  VCAS strap enter as lumped series L and R at the stage ports, estimated from the drawn geometry.
+  capacitance. The extraction of every drawn cell is capacitance only, so every stage bus and the
+  VCAS strap enter as lumped series L and R at the stage ports, estimated from the drawn geometry,
+  and the wiring resistance inside the calibration cells is left out. Their MOS fingers are merged
+  into the schematic's devices (Layout above).
 - The IIP3 row is the model's, from 83.5 GHz tone runs of each stage. A two-tone transient of the
   whole chain on transistors checks it at typ in CI and at the other corners outside CI
   (``make twotone``, runs/twotone.md).
