@@ -544,7 +544,8 @@ junction areas and draws its mismatch as the schematic's device does.
 .. include:: datasheet_core_rows.rst
 
 The comparator's layout leaves it 0.39 mV of offset at typ and at most 1.25 mV (fast_cold) behind
-the drawn mux (strongarm_offset_drawn), against 0.08 to 0.47 mV on its schematic. At 0.3 V, 1.25 mV
+the drawn mux (strongarm_offset_drawn, CI run of f040fe9), against 0.08 to 0.47 mV on its schematic
+(CI run of a8e9780). At 0.3 V, 1.25 mV
 moves a trimmed stage current by 0.4 %, and the model's trim error bound carries the measured
 offset at each corner.
 
@@ -562,9 +563,10 @@ centre. The RF stages should sit as close to that line as the floorplan allows.
 
 The model assumes that the units differ only at random, by the kit's sheet-resistance mismatch of
 1.5 % um, which is 0.51 % sigma for one unit. For a 16-unit stage tail against the 5-unit string
-that is 0.26 % sigma of their ratio (0.29 % for an 8-unit replica tail), and three sigma of it,
-0.78 %, is the resistor share of the model's trim error bound (model bench, figures
-rppd_unit_sigma_pct and rppd_ratio_sigma_pct). A gradient of sheet resistance between the string
+that is 0.26 % sigma of their ratio, and three sigma of it, 0.78 %, is the resistor share of the
+model's trim error bound (model bench at typ in the CI run of f040fe9, figures rppd_unit_sigma_pct,
+rppd_ratio_sigma_pct and bias1_resistors_pct). The same law gives 0.29 % for an 8-unit replica tail
+against the string. A gradient of sheet resistance between the string
 and a tail is not in the model. It moves that stage's trimmed current one for one, so 0.1 % of
 difference costs 0.1 % of current.
 
