@@ -247,8 +247,11 @@ Bias calibration
 At typ the search sets code1 to 15 and code2 to 14, and the stages settle within 1.6 % and 0.2 %
 of 8 mA. Over the five corners the trimmed error is at most 2.18 % for the input stage and 1.45 %
 for the cascode stage (both fast_cold), against 6 %, and in 16 mismatch samples at typ at most
-2.50 % and 3.69 %. These are taken after a standby cycle. Before the trim (code 16 with the half
-unit) the error reaches 2.2 % and 5.0 % at the corners and 6.5 % in the mismatch run. The trim
+2.50 % and 3.69 %. These are taken after a standby cycle. The chip bench draws IREF as 100 uA
+with 1 Mohm across the pin, a little more than the 100 uA of the pin table, and every trimmed
+current scales with the reference current. Stage 2 is read at its common-emitter collectors.
+Before the trim (code 16 without the half unit, as the controller holds it while EN is low) the
+error reaches 2.2 % and 5.0 % at the corners and 6.5 % in the mismatch run. The trim
 window spans about -27 % to +23 % (input stage) and -25 % to +27 % (cascode stage) of the stage
 current from code 0 to 31. The DAC output settles with a time constant of at most 4.9 ns, well
 inside the 50 ns that each bit is given, and its PMOS sources keep at least 86 mV of headroom at
@@ -260,8 +263,8 @@ the stages at DC" of the design notes).
 With every cell drawn the input stage trims to code 15 at typ instead of 16 and sits 1.6 % from
 8 mA, about one DAC step (1.55 %), where it sat at 0.02 % with the calibration cells as schematics.
 It did the same with only the three bias cells drawn and the comparator still a schematic
-(signoff sim), so the extracted replica and reference move the balance point. The model's bound on
-the trimmed error at typ is 4.1 %.
+(signoff sim), because the drawn iref_dist, as VREF's source, moves the comparator's threshold
+(see Layout). The model's bound on the trimmed error at typ is 4.1 %.
 
 The rows judge each stage's summed collector current, which sets gain and noise. Within a stage one
 HBT instance can carry up to about a quarter more or less than the stage's mean in mismatch, from
@@ -428,8 +431,10 @@ search's, and its noise figure equals the rf bench's within 0.01 dB. Its IIP3 is
 the two-tone transient at typ (-11.8 dBm on transistors, P1dB -21.3 dBm), and misses the -15 dBm
 stretch row only at fast_cold, where the gain is highest. At the other corners (``make twotone``,
 runs/twotone.md) it holds 0.5 to 0.8 dB at the fast corners but reads 2.9 dB low at slow_hot and
-1.1 dB high at slow_cold, which is listed. Every trim error bound is within 6 %. The comparator's
-offset sigma over the bench's 16 seeds is 1.1 to 2.1 mV over the corners.
+1.1 dB high at slow_cold, which is listed. Every trim error bound is within 6 %. The bound takes
+the comparator offset with VREF from an ideal source through 3 kohm, which leaves out the shift
+that the macro's own VREF gives (see Layout). The comparator's offset sigma over the bench's 16
+seeds is 1.1 to 2.1 mV over the corners.
 
 ``make records`` runs the model over the whole code range, IIP3 against frequency and the trim error
 over 200 mismatch samples at each corner, and at typ sets the model's spread beside 64 mismatch
@@ -545,9 +550,11 @@ junction areas and draws its mismatch as the schematic's device does.
 
 The comparator's layout leaves it 0.39 mV of offset at typ and at most 1.25 mV (fast_cold) behind
 the drawn mux (strongarm_offset_drawn, CI run of f040fe9), against 0.08 to 0.47 mV on its schematic
-(CI run of a8e9780). At 0.3 V, 1.25 mV
-moves a trimmed stage current by 0.4 %, and the model's trim error bound carries the measured
-offset at each corner.
+(CI run of a8e9780), with VREF from an ideal source through 3 kohm. With VREF from the drawn
+iref_dist, as the macro connects it, the comparator switches several millivolts below VREF at every
+corner, well beyond 1.25 mV, so the search can settle a code below the balance that the DC
+operating points give. The model's trim error bound carries the offset bench's figure at each
+corner, not this shift.
 
 Placing the VREF string against the tails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

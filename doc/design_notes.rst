@@ -1260,3 +1260,16 @@ Stress bench maximum from freed memory
    printed 1.330 V. The variable set from it was what went bad before the deck's last line, so
    every figure is now printed as soon as it is taken (signoff sim at the five corners: 1.323 to
    1.341 V, equal to the meas lines).
+
+Comparator threshold with the macro's own VREF
+   The strongarm_offset bench feeds VREF from an ideal 0.30 V source through 3 kohm, and the
+   2.96 kohm rppd in each IN path of the mux balances the kickback against that source. In the
+   macro VREF comes from iref_dist, whose output also carries the drain of its PMOS copy, and
+   against it the balance does not hold: the comparator switches several millivolts below VREF at
+   every corner, most at the fast corners (issue 22). At typ the input stage's replica then sits a
+   little below VREF at code 16, the comparator answers "above" at that bit, and the search ends
+   at 15. The datasheet had put the move on the extracted replica and reference, and read the
+   offset bench's 1.25 mV and the model's bound as the macro's. The chip bench also draws IREF as
+   100 uA with 1 Mohm across the pin, and takes its untrimmed currents while EN is low, with the
+   half unit off. Fix: the datasheet and README now state both benches' conditions. The trimmed
+   rows stay met; the threshold shift is not designed out, and the model's bound leaves it out.

@@ -258,3 +258,9 @@ covers it and where it stands now.
        200 um) and the resistor mismatch the model assumes (0.26 % sigma of the ratio).
      - model bench figures rppd_unit_sigma_pct and rppd_ratio_sigma_pct.
      - No top-level layout exists, so the placement is a rule for the integrator and not checked.
+   * - R25
+     - The datasheet read the offset bench's figure, taken with an ideal VREF source, as the
+       macro's; the drawn iref_dist shifts the threshold several millivolts.
+     - Datasheet and README state each bench's conditions.
+     - strongarm_offset and chip benches.
+     - The shift stays, not designed out.

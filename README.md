@@ -42,9 +42,9 @@ clean clone of commit f040fe9 (`signoff run signoff/fogwend.toml`, every cell ex
 | Noise figure, 81 to 86 GHz | 4.75 dB | 6.55 dB (slow_hot) | at most 7.5 dB |
 | S11, 81 to 86 GHz | -13.9 dB | -11.5 dB (fast_hot) | at most -8 dB |
 | Supply power after READY | 52.8 mW | | at most 62 mW |
-| Stage current error after trim and a standby cycle (chip bench) | 1.57 %, 0.19 % | 2.18 % (stage 1, fast_cold); 3.69 % in 16 mismatch samples | at most 6 % |
+| Stage current error after trim and a standby cycle (chip bench; IREF 100 uA with 1 Mohm at the pin) | 1.57 %, 0.19 % | 2.18 % (stage 1, fast_cold); 3.69 % in 16 mismatch samples | at most 6 % |
 | Standby power, wake to 1 % | 0.75 mW, 38 ns | 0.91 mW (fast_hot), 56 ns (slow_hot) | at most 1 mW (typ), 100 ns |
-| Trim error bound from the model | 4.1 %, 4.5 % | 5.7 % (stage 2, fast_hot) | at most 6 % |
+| Trim error bound from the model (comparator offset taken with VREF from an ideal source, which leaves out the shift that the macro's own VREF gives) | 4.1 %, 4.5 % | 5.7 % (stage 2, fast_hot) | at most 6 % |
 | Model gain against the transistors at 83.5 GHz | 0.02 dB | 0.03 dB (slow_hot) | at most 1 dB |
 | Model IIP3 against the two-tone transient | 0.001 dB | | at most 1 dB (typ) |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | | 0 |
